@@ -1,0 +1,67 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+BUILD := build
+CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists logic test-logic logic-reset logic-bench test check convert clean
+
+RTL := rtl/necia_ctrl.sv
+LOGIC_TESTS := tb_ramp tb_search tb_reset
+LOGIC_MODELS := tests/logic/node_model.sv tests/logic/search_model.sv
+
+all: netlists logic
+
+netlists: $(CELLS:%=$(BUILD)/spice/%.spice)
+
+# xschem comments out the top-level subckt lines, so they are restored here
+$(BUILD)/spice/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) $<
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+logic: $(BUILD)/logic/necia_ctrl_cosim.so
+
+# vlnggen names its library after a .v source, so the .sv sources give a bare .so
+$(BUILD)/logic/necia_ctrl_cosim.so: rtl/necia_ctrl_cosim.sv $(RTL)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1
+	mv $(@D)/.so $@
+
+test-logic: $(LOGIC_TESTS:%=$(BUILD)/logic-tests/%.log)
+
+$(BUILD)/logic-tests/%.log: tests/logic/%.sv $(LOGIC_MODELS) $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $(BUILD)/logic-tests/$* $(RTL) $(LOGIC_MODELS) $<
+	vvp -n $(BUILD)/logic-tests/$* > $@.tmp
+	mv $@.tmp $@
+	@grep -qE '^failures = [0-9]+$$' $@ || { echo "$@: no failures figure" >&2; exit 1; }
+
+# the wrapper in ngspice, with the library just built
+$(BUILD)/logic-tests/cosim_pins.log: tests/logic/cosim_pins.sp spice/necia_ctrl.spice $(BUILD)/logic/necia_ctrl_cosim.so
+	@mkdir -p $(@D)
+	sed 's#$$ROOT#$(CURDIR)#g' spice/necia_ctrl.spice > $(@D)/necia_ctrl.spice
+	cp tests/logic/cosim_pins.sp $(@D)/
+	cd $(@D) && ngspice -b cosim_pins.sp > cosim_pins.log.tmp 2>&1
+	mv $@.tmp $@
+
+# figures of the logic bench: each test's failures, and the reset test's unknown outputs
+logic-bench: $(LOGIC_TESTS:%=$(BUILD)/logic-tests/%.log) $(BUILD)/logic-tests/cosim_pins.log
+	@for log in $^; do grep -E '^failures = [0-9]+$$' $$log || { echo "$$log: no failures figure" >&2; exit 1; }; done
+	@grep -E '^unknown_outputs = [0-9]+$$' $(BUILD)/logic-tests/tb_reset.log || { echo "tb_reset printed no unknown_outputs" >&2; exit 1; }
+
+# the reset test's figures for the logic bench
+logic-reset: $(BUILD)/logic-tests/tb_reset.log
+	@grep -E '^unknown_outputs = [0-9]+$$' $< || { echo "tb_reset printed no unknown_outputs" >&2; exit 1; }
+	@sed -n 's/^failures = \([0-9]*\)$$/reset_failures = \1/p' $< | grep . || { echo "tb_reset printed no failures" >&2; exit 1; }
+
+test: test-logic
+	for test in tests/measure/test_*.tcl; do tclsh $$test || exit 1; done
+
+check:
+	tclsh tests/check.tcl
+
+clean:
+	rm -rf $(BUILD)

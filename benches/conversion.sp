@@ -1,0 +1,60 @@
+* necia conversion of a dc input current, whole circuit with the logic co-simulated
+.include $ROOT/spice/necia_core.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* sensor with 5 pF and 1 Gohm, returned to a bench mid-rail
+vreturn sensor_return 0 {vdd/2}
+isensor sensor_return iin {iin}
+csensor iin sensor_return 5p
+rsensor iin sensor_return 1g
+
+* 100 nA reference fed from vdda, following iref_en with a 1 us edge
+benable enable_raw 0 v=v(iref_en)/{vdd}
+rfollow enable_raw enable 1meg
+cfollow enable 0 0.45p
+bref vdda iref i=100n*min(max(v(enable),0),1)
+rref vdda iref 1g
+cref vdda iref 1p
+
+* clock, reset and sleep through 1 kohm with 5 ns edges
+vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclock clock_source clk 1k
+* reset is pulsed after the start, because the co-simulated registers act on edges only
+vreset reset_source 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 2.3u 0 2.305u {vdd})
+rreset reset_source rst_n 1k
+vsleep sleep_source 0 0
+rsleep sleep_source sleep 1k
+
+* bench values read back
+vprobe_iin iin_value 0 {iin}
+
+xdut vdda vddd 0 iin iref iref_en clk rst_n sleep
++ code0 code1 code2 code3 code4 code5 code6 valid ready necia_core
+
+.control
+set num_threads=1
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(valid) v(ready)
+save i(vdda) v(vdda) v(iin_value) v(iin) v(xdut.hold)
+tran 50n 1120u
+
+* the first valid after wake-up carries the first conversion
+meas tran start when v(ready)=0.5 rise=1
+meas tran done when v(valid)=0.5 rise=1
+let read = done + 0.3u
+meas tran bit0 find v(code0) at=$&read
+meas tran bit1 find v(code1) at=$&read
+meas tran bit2 find v(code2) at=$&read
+meas tran bit3 find v(code3) at=$&read
+meas tran bit4 find v(code4) at=$&read
+meas tran bit5 find v(code5) at=$&read
+meas tran bit6 find v(code6) at=$&read
+meas tran input find v(iin_value) at=$&read
+meas tran supply find v(vdda) at=$&read
+meas tran current avg i(vdda) from=$&start to=$&done
+
+print bit0 bit1 bit2 bit3 bit4 bit5 bit6 supply input current > conversion.txt
+.endc
+.end

@@ -1,0 +1,211 @@
+#!/usr/bin/env tclsh
+# figures of the necia benches, from the files that the decks write in their run folder
+
+namespace eval figures {
+  variable lsb 0.3125e-9
+  variable midcode 64
+}
+
+proc figures::number {text where} {
+  if {![string is double -strict $text]} {
+    error "$where: '$text' is not a number"
+  }
+  return [expr {double($text)}]
+}
+
+# lines of "name = value" as ngspice prints them
+proc figures::read_scalars {path} {
+  if {![file readable $path]} {
+    error "$path: missing"
+  }
+  set values [dict create]
+  set channel [open $path]
+  set lines [split [read $channel] "\n"]
+  close $channel
+  foreach line $lines {
+    if {[string trim $line] eq ""} continue
+    if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+      error "$path: unparsed line '$line'"
+    }
+    dict set values $name [number $value "$path: $name"]
+  }
+  return $values
+}
+
+proc figures::require {values names where} {
+  foreach name $names {
+    if {![dict exists $values $name]} {
+      error "$where: no value for $name"
+    }
+  }
+}
+
+# columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale
+proc figures::read_wave {path} {
+  if {![file readable $path]} {
+    error "$path: missing"
+  }
+  set channel [open $path]
+  set lines [split [string trim [read $channel]] "\n"]
+  close $channel
+  set names [lindex $lines 0]
+  if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+    error "$path: no header of vector names"
+  }
+  set columns [dict create]
+  foreach name $names {
+    dict set columns $name {}
+  }
+  set row 1
+  foreach line [lrange $lines 1 end] {
+    incr row
+    if {[llength $line] != [llength $names]} {
+      error "$path: line $row has [llength $line] values, not [llength $names]"
+    }
+    foreach name $names value $line {
+      dict lappend columns $name [number $value "$path: line $row"]
+    }
+  }
+  if {[llength [dict get $columns time]] < 2} {
+    error "$path: fewer than two points"
+  }
+  return $columns
+}
+
+# code read from the output pins, which must sit near a rail
+proc figures::conversion {values} {
+  variable lsb
+  variable midcode
+  set bits {bit0 bit1 bit2 bit3 bit4 bit5 bit6}
+  require $values [list {*}$bits supply input current] conversion
+  set supply [dict get $values supply]
+  if {$supply <= 0} {
+    error "conversion: supply $supply V"
+  }
+  set code 0
+  set weight 1
+  foreach bit $bits {
+    set level [expr {[dict get $values $bit] / $supply}]
+    if {$level > 0.2 && $level < 0.8} {
+      error "conversion: $bit at [format %.3f $level] of the supply"
+    }
+    if {$level >= 0.8} {
+      incr code $weight
+    }
+    set weight [expr {2 * $weight}]
+  }
+  set ideal [expr {$midcode + [dict get $values input] / $lsb}]
+  return [dict create code $code \
+    error_lsb [expr {$code - $ideal}] \
+    power_uw [expr {-[dict get $values current] * $supply * 1e6}]]
+}
+
+# time from release until every signal stays in its band about its final value;
+# bands are {column relative tolerance} or {column absolute tolerance}, and each
+# signal must stay in its band for the last quarter of the record after release
+proc figures::settling {columns release bands} {
+  set times [dict get $columns time]
+  if {$release < [lindex $times 0] || $release >= [lindex $times end]} {
+    error "settling: release at $release s lies outside the record"
+  }
+  set quiet [expr {[lindex $times end] - 0.25 * ([lindex $times end] - $release)}]
+  set latest $release
+  foreach {name kind tolerance} $bands {
+    if {![dict exists $columns $name]} {
+      error "settling: no column $name"
+    }
+    set samples [dict get $columns $name]
+    set final [lindex $samples end]
+    switch -- $kind {
+      relative { set band [expr {abs($final) * $tolerance}] }
+      absolute { set band $tolerance }
+      default { error "settling: band kind $kind" }
+    }
+    if {$band <= 0} {
+      error "settling: empty band for $name"
+    }
+    set started 0
+    set last_out ""
+    foreach time $times value $samples {
+      if {$time < $release} continue
+      if {!$started} {
+        set started 1
+        if {abs($value - $final) <= $band} {
+          error "settling: $name already settled at release"
+        }
+      }
+      if {abs($value - $final) > $band} {
+        set last_out $time
+      }
+    }
+    if {$last_out eq "" || $last_out >= $quiet} {
+      error "settling: $name never settles"
+    }
+    if {$last_out > $latest} {
+      set latest $last_out
+    }
+  }
+  return [expr {$latest - $release}]
+}
+
+proc figures::wakeup {columns values} {
+  require $values {release} wakeup
+  set bands {
+    ibn relative 0.01 ibp relative 0.01 up relative 0.01 down relative 0.01
+    node absolute 0.01 hold absolute 0.01
+  }
+  foreach {name kind tolerance} $bands {
+    if {![dict exists $columns $name]} {
+      error "wakeup: no column $name"
+    }
+  }
+  return [dict create wake_us [expr {1e6 * [settling $columns [dict get $values release] $bands]}]]
+}
+
+# the macro must be parked, with comp forced low, for the current to count as sleep current
+proc figures::sleep {values} {
+  require $values {current comp parked supply} sleep
+  set supply [dict get $values supply]
+  if {$supply <= 0} {
+    error "sleep: supply $supply V"
+  }
+  if {[dict get $values parked] < 0.9 * $supply} {
+    error "sleep: pd is not asserted"
+  }
+  if {abs([dict get $values comp]) > 0.1 * $supply} {
+    error "sleep: comp at [format %.3f [dict get $values comp]] V, not forced low"
+  }
+  return [dict create iavdd_na [expr {-[dict get $values current] * 1e9}]]
+}
+
+proc figures::print {figures} {
+  dict for {name value} $figures {
+    puts "$name = [format %.6g $value]"
+  }
+}
+
+proc figures::main {arguments} {
+  if {[llength $arguments] == 1 && [info exists ::env(SIGNOFF_DIR)]} {
+    lappend arguments $::env(SIGNOFF_DIR)
+  }
+  if {[llength $arguments] != 2} {
+    error "usage: figures.tcl conversion|wakeup|sleep \[FOLDER\], the folder defaulting to SIGNOFF_DIR"
+  }
+  lassign $arguments kind folder
+  switch -- $kind {
+    conversion { print [conversion [read_scalars [file join $folder conversion.txt]]] }
+    sleep { print [sleep [read_scalars [file join $folder sleep.txt]]] }
+    wakeup {
+      print [wakeup [read_wave [file join $folder wakeup.wave]] \
+        [read_scalars [file join $folder wakeup.txt]]]
+    }
+    default { error "unknown bench $kind" }
+  }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+  if {[catch {figures::main $argv} message]} {
+    puts stderr "figures: $message"
+    exit 1
+  }
+}

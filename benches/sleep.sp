@@ -1,0 +1,42 @@
+* necia analog supply current in power-down, from a start in sleep with no earlier conversion
+.include $ROOT/spice/necia_core.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* sensor at zero current
+vreturn sensor_return 0 {vdd/2}
+csensor iin sensor_return 5p
+rsensor iin sensor_return 1g
+
+* 100 nA reference fed from vdda, following iref_en with a 1 us edge
+benable enable_raw 0 v=v(iref_en)/{vdd}
+rfollow enable_raw enable 1meg
+cfollow enable 0 0.45p
+bref vdda iref i=100n*min(max(v(enable),0),1)
+rref vdda iref 1g
+cref vdda iref 1p
+
+* sleep rises before the first clock edge, and the clock then stops
+vclock clock_source 0 0
+rclock clock_source clk 1k
+vreset reset_source 0 {vdd}
+rreset reset_source rst_n 1k
+vsleep sleep_source 0 pwl(0 0 0.1u 0 0.105u {vdd})
+rsleep sleep_source sleep 1k
+
+xdut vdda vddd 0 iin iref iref_en clk rst_n sleep
++ code0 code1 code2 code3 code4 code5 code6 valid ready necia_core
+
+.control
+set num_threads=1
+save i(vdda) v(vdda) v(xdut.comp) v(xdut.pd) v(xdut.vmid)
+tran 0.5u 300u
+meas tran current avg i(vdda) from=200u to=300u
+meas tran comp find v(xdut.comp) at=300u
+meas tran parked find v(xdut.pd) at=300u
+meas tran supply find v(vdda) at=300u
+print current comp parked supply > sleep.txt
+.endc
+.end

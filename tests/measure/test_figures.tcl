@@ -1,0 +1,125 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here .. cases]
+source [file join $here .. .. benches measure figures.tcl]
+
+proc case {name} {
+  return [file join $::cases $name]
+}
+
+# exponential settling towards final with time constant tau, sampled every step
+proc exponential {release tau final step stop} {
+  set times {}
+  set values {}
+  for {set index 0} {$index * $step <= $stop} {incr index} {
+    set time [expr {$index * $step}]
+    lappend times $time
+    if {$time < $release} {
+      lappend values 0.0
+    } else {
+      lappend values [expr {$final * (1 - exp(-($time - $release) / $tau))}]
+    }
+  }
+  return [list $times $values]
+}
+
+# conversion
+test conversion-known {code 112 at +15 nA is exactly on its edge} -body {
+  set result [figures::conversion [figures::read_scalars [case conversion_112.txt]]]
+  list [dict get $result code] [format %.6f [dict get $result error_lsb]] [format %.4f [dict get $result power_uw]]
+} -result {112 0.000000 1.2000}
+
+test conversion-sign {a negative input of the same size is 96 codes off} -body {
+  set values [figures::read_scalars [case conversion_112.txt]]
+  dict set values input -1.5e-08
+  format %.3f [dict get [figures::conversion $values] error_lsb]
+} -result 96.000
+
+test conversion-one-lsb {one lsb of input moves the error by one} -body {
+  set values [figures::read_scalars [case conversion_112.txt]]
+  dict set values input [expr {1.5e-08 + 0.3125e-9}]
+  format %.3f [dict get [figures::conversion $values] error_lsb]
+} -result -1.000
+
+test conversion-midlevel {a bit between the rails fails} -body {
+  figures::conversion [figures::read_scalars [case conversion_midlevel.txt]]
+} -returnCodes error -match glob -result {*bit3 at 0.508*}
+
+test conversion-missing {a missing value fails} -body {
+  figures::conversion [figures::read_scalars [case conversion_no_current.txt]]
+} -returnCodes error -match glob -result {*no value for current*}
+
+test conversion-garbled {a garbled line fails} -body {
+  figures::read_scalars [case conversion_garbled.txt]
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test conversion-no-file {a missing file fails} -body {
+  figures::read_scalars [case no_such_file.txt]
+} -returnCodes error -match glob -result {*missing}
+
+# settling
+test settling-known {1 % of an exponential is tau ln 100 after release} -body {
+  lassign [exponential 10e-6 10e-6 1e-7 0.05e-6 300e-6] times values
+  set columns [dict create time $times a $values]
+  format %.1f [expr {1e6 * [figures::settling $columns 10e-6 {a relative 0.01}]}]
+} -result 46.1
+
+test settling-worst-either-order {the slower signal sets the time in either order} -body {
+  lassign [exponential 10e-6 10e-6 1e-7 0.05e-6 300e-6] times slow
+  lassign [exponential 10e-6 5e-6 1e-7 0.05e-6 300e-6] times fast
+  set forward [dict create time $times a $slow b $fast]
+  set backward [dict create time $times a $fast b $slow]
+  list [format %.1f [expr {1e6 * [figures::settling $forward 10e-6 {a relative 0.01 b relative 0.01}]}]] \
+       [format %.1f [expr {1e6 * [figures::settling $backward 10e-6 {a relative 0.01 b relative 0.01}]}]]
+} -result {46.1 46.1}
+
+test settling-absolute {a 10 mV band on a 0.5 V exponential} -body {
+  lassign [exponential 0 20e-6 0.5 0.05e-6 400e-6] times values
+  set columns [dict create time $times v $values]
+  format %.1f [expr {1e6 * [figures::settling $columns 0 {v absolute 0.01}]}]
+} -result 78.2
+
+test settling-never {a signal still moving at the end fails} -body {
+  lassign [exponential 0 200e-6 1e-7 1e-6 100e-6] times values
+  lset values end 2e-7
+  figures::settling [dict create time $times a $values] 0 {a relative 0.01}
+} -returnCodes error -match glob -result {*never settles}
+
+test settling-already {a signal that starts settled fails, since the release did nothing} -body {
+  figures::settling [dict create time {0 1e-6 2e-6} a {1.0 1.0 1.0}] 0 {a relative 0.01}
+} -returnCodes error -match glob -result {*already settled*}
+
+test settling-no-column {a missing signal fails} -body {
+  figures::settling [dict create time {0 1e-6} a {0 1}] 0 {b relative 0.01}
+} -returnCodes error -match glob -result {*no column b}
+
+test wave-short-line {a wave file with a short line fails} -body {
+  figures::read_wave [case wave_short.wave]
+} -returnCodes error -match glob -result {*line 3 has 2 values*}
+
+test wave-good {a wave file is read by column} -body {
+  dict get [figures::read_wave [case wave_good.wave]] a
+} -result {0.0 0.5 1.0}
+
+# sleep
+test sleep-sign {a supply source delivering 5 nA reads 5 nA} -body {
+  format %.3f [dict get [figures::sleep [dict create current -5e-9 comp 1e-4 parked 1.32 supply 1.32]] iavdd_na]
+} -result 5.000
+
+test sleep-comp-floating {comp away from the rail fails} -body {
+  figures::sleep [dict create current -5e-9 comp 0.6 parked 1.32 supply 1.32]
+} -returnCodes error -match glob -result {*not forced low}
+
+test sleep-awake {a macro not in power-down fails} -body {
+  figures::sleep [dict create current -5e-9 comp 0 parked 0.01 supply 1.32]
+} -returnCodes error -match glob -result {*pd is not asserted}
+
+test sleep-missing {no current fails} -body {
+  figures::sleep [dict create comp 0 parked 1.32 supply 1.32]
+} -returnCodes error -match glob -result {*no value for current*}
+
+set failures $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failures > 0}]
