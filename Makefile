@@ -61,7 +61,14 @@ test: test-logic
 	for test in tests/measure/test_*.tcl; do tclsh $$test || exit 1; done
 
 check:
+	@mkdir -p $(HOME)/.xschem
 	tclsh tests/check.tcl
+
+IIN ?= 1.5e-8
+
+# one conversion at the typical corner, through the sign-off tool's simulation of one bench
+convert: all
+	signoff sim signoff/necia.toml conversion --corner tt --at iin=$(IIN)
 
 clean:
 	rm -rf $(BUILD)

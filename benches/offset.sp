@@ -1,10 +1,10 @@
 * necia input-referred offset from the dac currents, node and hold leakage and the comparator on loaded inputs
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param itest=0 tie=1k down_at=25u
-.param open_at=11.5u window=128u
+.param itest=0 tie=1k closed=0 ical=0 down_at=10u
+.param open_at=1u window=16u
 .param strobe_at={open_at+window}
-.param ical=200n
+.csparam window={window} strobe_at={strobe_at} ical={200n}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -21,7 +21,7 @@ rpd pd_source pd_in 1k
 xbpd pd pd_in vddd 0 sg13g2_buf_1
 xipd pd_b pd_in vddd 0 sg13g2_inv_1
 
-vclamp clamp_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 4u 0 4.005u {vdd} {open_at} {vdd} {open_at+5n} 0)
+vclamp clamp_source 0 pwl(0 {closed*vdd} {open_at} {closed*vdd} {open_at+5n} 0)
 rclamp clamp_source clamp_in 1k
 xbcl clamp clamp_in vddd 0 sg13g2_buf_1
 xicl clamp_b clamp_in vddd 0 sg13g2_inv_1
@@ -62,54 +62,66 @@ xbcmp comp_buf comp vddd 0 sg13g2_buf_1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(comp_buf) v(node) v(hold) v(vmid) i(vdac) i(vleak_node) i(vleak_hold)
+save v(comp_buf) v(node) v(hold) i(vdac) i(vleak_node) i(vleak_hold)
+
+* results live in the constant plot, since each analysis makes a new one
+let up = 0
+let down = 0
+let node_leak = 0
+let hold_leak = 0
+let cnode = 0
+let chold = 0
+let low = -8n
+let high = 8n
+let middle = 0
+let count = 0
+let read_at = strobe_at + 0.4u
+let stop_at = strobe_at + 0.5u
 
 * dac currents and leakage with node and hold tied
-tran 0.5u 40u
-meas tran up avg i(vdac) from=15u to=25u
-meas tran down_raw avg i(vdac) from=30u to=40u
-meas tran node_leak avg i(vleak_node) from=15u to=40u
-meas tran hold_leak avg i(vleak_hold) from=15u to=40u
-let down = -down_raw
+tran 1u 20u
+meas tran up_avg avg i(vdac) from=2u to=10u
+meas tran down_avg avg i(vdac) from=12u to=20u
+meas tran node_avg avg i(vleak_node) from=2u to=10u
+meas tran hold_avg avg i(vleak_hold) from=2u to=10u
+let up = up_avg
+let down = -down_avg
+let node_leak = node_avg
+let hold_leak = hold_avg
 
 * comparator flip over the test current, one trial per step
 alterparam tie=1e15
+alterparam closed=1
+alterparam ical=200n
 alterparam down_at=1
-let low = -1n
-let high = 1n
-let step = 0
-while step lt 10
+reset
+while count lt 10
   let middle = (low + high) / 2
-  alterparam itest = $&middle
-  reset
-  tran 0.5u 140u
-  meas tran supply find v(vdda) at=1u
-  meas tran comp_late find v(comp_buf) at=139.9u
+  alter isensor dc = $&middle
+  tran 0.5u $&stop_at
+  meas tran supply find v(vdda) at=0.5u
+  meas tran comp_late find v(comp_buf) at=$&read_at
   if comp_late gt supply / 2
     let high = middle
   else
     let low = middle
   end
-  if step eq 0
+  if count eq 0
     meas tran n0 find v(node) at=1.5u
     meas tran n1 find v(node) at=2.5u
     meas tran n2 find v(node) at=3.5u
     meas tran h0 find v(hold) at=1.5u
     meas tran h1 find v(hold) at=2.5u
     meas tran h2 find v(hold) at=3.5u
-    let charge = 200n * 0.99u
-    let cnode = 2 * charge / ((n1 - n0) - (n2 - n1))
-    let chold = 2 * charge / ((h1 - h0) - (h2 - h1))
+    let cnode = 2 * ical * 0.99u / ((n1 - n0) - (n2 - n1))
+    let chold = 2 * ical * 0.99u / ((h1 - h0) - (h2 - h1))
   end
-  meas tran vnode_end find v(node) at=139.49u
-  meas tran vhold_end find v(hold) at=139.49u
-  meas tran vnode_start find v(node) at=12u
-  meas tran vhold_start find v(hold) at=12u
-  echo step $&step itest $&middle comp $&comp_late node $&vnode_start $&vnode_end hold $&vhold_start $&vhold_end
-  let step = step + 1
+  echo step $&count itest $&middle comp $&comp_late
+  let count = count + 1
 end
+
 let flip = (low + high) / 2
-let vos = (flip + node_leak - hold_leak * cnode / chold) * 128u / cnode
+let vos = (flip + node_leak - hold_leak * cnode / chold) * window / cnode
 let up_na = up * 1e9
 let down_na = down * 1e9
 let node_leak_na = node_leak * 1e9

@@ -393,12 +393,16 @@ T {wire loads} 0 1700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1730 0 0 {name=l245 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 0 1790 0 0 {name=l246 sig_type=std_logic lab=vss}
+T {wire estimate} 20 1794 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 1760 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l247 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 420 1790 0 0 {name=l248 sig_type=std_logic lab=vdda}
+T {wire estimate} 440 1794 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 1760 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 840 1730 0 0 {name=l249 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 840 1790 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {wire estimate} 860 1794 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 1760 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1730 0 0 {name=l251 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 1260 1790 0 0 {name=l252 sig_type=std_logic lab=vdda}
+T {wire estimate} 1280 1794 0 0 0.2 0.2 {}

@@ -63,7 +63,9 @@ xb3 b3 bgp b2 0 sg13_lv_nmos w=5u l=10u
 xb4 b4 bgp b3 0 sg13_lv_nmos w=5u l=10u
 xb5 b5 bgp b4 0 sg13_lv_nmos w=5u l=10u
 xb6 b6 bgp b5 0 sg13_lv_nmos w=5u l=10u
-xbt bd btp b6 0 sg13_lv_nmos w=8u l=2u
+xbt bt btp b6 0 sg13_lv_nmos w=8u l=2u
+vbx bxg pd_b 0
+xbx bd bxg bt 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * bias pmos output stack
 eqg qg 0 xbias.vbp 0 1
@@ -97,6 +99,9 @@ set bias_n_stack = "$&slope"
 dc vbt -1m 1m 1m
 let slope = abs(ln(i(ebd)[2]/i(ebd)[0]))/2m
 set bias_n_top = "$&slope"
+dc vbx -1m 1m 1m
+let slope = abs(ln(i(ebd)[2]/i(ebd)[0]))/2m
+set bias_n_cut = "$&slope"
 dc vqg -1m 1m 1m
 let slope = abs(ln(i(eqd)[2]/i(eqd)[0]))/2m
 set bias_p_stack = "$&slope"
@@ -109,7 +114,7 @@ let an = 3.9m
 let ap = 2.2m
 let dac_n = $dac_n_mirror^2*an^2/80*(1/2 + 1/10) + $dac_n_cascode^2*an^2/4*(1 + 1/5)
 let dac_p = $dac_p_mirror^2*ap^2/40*(1/2 + 1/10) + $dac_p_cascode^2*ap^2/1*(1 + 1/5)
-let bias_n = 2*($bias_n_stack^2*an^2/300 + $bias_n_top^2*an^2/16)
+let bias_n = 2*($bias_n_stack^2*an^2/300 + $bias_n_top^2*an^2/16 + $bias_n_cut^2*an^2/0.039)
 let bias_p = 2*($bias_p_stack^2*ap^2/120 + $bias_p_top^2*ap^2/8)
 let gm_id_dac_n = $dac_n_mirror
 let gm_id_dac_p = $dac_p_mirror
