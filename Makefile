@@ -5,7 +5,7 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists logic test-logic logic-reset logic-bench test check convert clean
+.PHONY: all netlists logic test-logic logic-bench test check convert clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
@@ -51,11 +51,6 @@ $(BUILD)/logic-tests/cosim_pins.log: tests/logic/cosim_pins.sp spice/necia_ctrl.
 logic-bench: $(LOGIC_TESTS:%=$(BUILD)/logic-tests/%.log) $(BUILD)/logic-tests/cosim_pins.log
 	@for log in $^; do grep -E '^failures = [0-9]+$$' $$log || { echo "$$log: no failures figure" >&2; exit 1; }; done
 	@grep -E '^unknown_outputs = [0-9]+$$' $(BUILD)/logic-tests/tb_reset.log || { echo "tb_reset printed no unknown_outputs" >&2; exit 1; }
-
-# the reset test's figures for the logic bench
-logic-reset: $(BUILD)/logic-tests/tb_reset.log
-	@grep -E '^unknown_outputs = [0-9]+$$' $< || { echo "tb_reset printed no unknown_outputs" >&2; exit 1; }
-	@sed -n 's/^failures = \([0-9]*\)$$/reset_failures = \1/p' $< | grep . || { echo "tb_reset printed no failures" >&2; exit 1; }
 
 test: test-logic
 	for test in tests/measure/test_*.tcl; do tclsh $$test || exit 1; done

@@ -33,7 +33,10 @@ column names the test or run that covers the fix, or the part that is not built 
      - A binary search cannot follow a 30 Hz sine at 90 % of full scale (29.2 dB in an ideal model).
      - high
      - A predictive search after the first conversion, binary again when the input leaves the window.
-     - Not yet built. It comes with the real-number model and its logic bench.
+     - ``tests/logic/tb_search.sv`` checks every trial of both searches and the fallback against a reference
+       model, and holds a 30 Hz sine at 90 % of full scale in the predictive search with every code within
+       1.5 LSB of the input at the conversion's centre (row ``logic_bench``). The model bench's SNDR is not
+       yet built.
    * - R4
      - The reference current and vdda gates in sleep gave about 105 nA at ff_hot.
      - high
@@ -70,7 +73,9 @@ column names the test or run that covers the fix, or the part that is not built 
      - high
      - ``valid`` is suppressed when the decisions end at a window edge inside the code range, and the
        conversion is repeated as a binary search.
-     - Not yet built. Full-scale steps go into the logic bench with the predictive search.
+     - ``tests/logic/tb_search.sv`` steps by full scale both ways and fails on a ``valid`` from the lost
+       conversion, on a change of ``code`` after it, and unless the first code after the step is the binary one
+       (row ``logic_bench``).
    * - S2
      - What ``code``, ``valid`` and ``ready`` do in sleep was open, so a reading taken just before sleep could
        be lost, or ``valid`` could stay high through the whole sleep.

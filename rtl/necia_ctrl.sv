@@ -134,13 +134,21 @@ module necia_ctrl #(
   logic        cuts;
   logic [11:0] low_next, high_next;
   logic [6:0]  settled;
-  logic        out_of_window;
+  logic        one_way, at_range_end, lost, accepted;
 
   assign cuts = threshold > $signed({2'b0, low}) && threshold < $signed({2'b0, high});
   assign low_next = (cuts && decision) ? threshold[11:0] : low;
   assign high_next = (cuts && !decision) ? threshold[11:0] : high;
   assign settled = 7'((13'(low_next) + 13'(high_next)) >> (FRACTION + 1));
-  assign out_of_window = primed && ((all_above && decision) || (all_below && !decision));
+
+  // seven decisions the same way end at the window's edge, which is a code
+  // only at an end of the range; otherwise the input has left the window,
+  // the code is dropped and the next conversion is a binary search
+  assign one_way = (all_above && decision) || (all_below && !decision);
+  assign at_range_end = (all_above && decision && high == 12'(FULL_RANGE))
+                     || (all_below && !decision && low == 12'd0);
+  assign lost = primed && one_way && !at_range_end;
+  assign accepted = finished && !lost;
 
   // prediction from a quadratic fit of the last six codes, each taken as the
   // middle of its LSB; the coefficients are exact for any quadratic input.
@@ -194,7 +202,7 @@ module necia_ctrl #(
       for (int index = 0; index < 6; index++)
         history[index] <= '0;
     end else begin
-      valid <= finished;
+      valid <= accepted;
 
       if (decide) begin
         low       <= low_next;
@@ -205,7 +213,7 @@ module necia_ctrl #(
       end
 
       if (finished) begin
-        primed <= !out_of_window;
+        primed <= !lost;
         history[0] <= settled;
         for (int index = 1; index < 6; index++)
           history[index] <= primed ? history[index - 1] : settled;
@@ -246,7 +254,7 @@ module necia_ctrl #(
   always_ff @(posedge clk or posedge cleared)
     if (cleared)
       code <= '0;
-    else if (finished)
+    else if (accepted)
       code <= settled;
 
   // ddpm slot rule: slot n carries bit 6 - tz(n), slot 0 carries 0

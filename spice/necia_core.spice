@@ -1,5 +1,6 @@
 * necia_core: analog blocks, logic buffers and the co-simulated control logic
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/necia_ctrl.spice
 
 .subckt necia_core vdda vddd vss iin iref iref_en clk rst_n sleep
 + code0 code1 code2 code3 code4 code5 code6 valid ready
@@ -11,15 +12,8 @@ xbslp sleep_buf sleep vddd vss sg13g2_buf_1
 xbcmp comp_buf comp vddd vss sg13g2_buf_1
 
 * control logic, co-simulated
-abin [clk_buf rst_n_buf sleep_buf comp_buf] [clk_d rst_n_d sleep_d comp_d] necia_adc
-adut [clk_d rst_n_d sleep_d comp_d]
-+ [pd_d clamp_d dpm_d strobe_d iref_en_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d valid_d ready_d]
-+ null necia_logic
-about [pd_d clamp_d dpm_d strobe_d iref_en_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d valid_d ready_d]
-+ [pd_l clamp_l dpm_l strobe_l iref_en_l code0 code1 code2 code3 code4 code5 code6 valid ready] necia_dac_bridge
-.model necia_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
-.model necia_dac_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-.model necia_logic d_cosim simulation="$ROOT/build/logic/necia_ctrl_cosim.so"
+xctrl clk_buf rst_n_buf sleep_buf comp_buf pd_l clamp_l dpm_l strobe_l iref_en_l
++ code0 code1 code2 code3 code4 code5 code6 valid ready necia_ctrl
 
 * drivers into the analog blocks, complements from vddd
 xbpd pd pd_l vddd vss sg13g2_buf_1

@@ -78,7 +78,11 @@ module search_model;
     trial_code = value;
   endfunction
 
-  // one decision; returns the code after the seventh, otherwise -1
+  // one decision; after the seventh returns the code, or LOST when the
+  // input left the window, and otherwise NONE
+  localparam integer NONE = -1;
+  localparam integer LOST = -2;
+
   task automatic decide(input integer node_above, output integer result);
     integer threshold;
     threshold = 16 * trial_code() - shift_of(trial);
@@ -88,12 +92,13 @@ module search_model;
     end
     above = above && node_above;
     below = below && !node_above;
-    result = -1;
+    result = NONE;
     if (trial == 6) begin
       result = ((low + high) / 2) / 16;
-      if (primed && (above || below)) begin
+      if (primed && ((above && high != FULL) || (below && low != 0))) begin
         fallbacks++;
         primed = 0;
+        result = LOST;
       end else if (!primed) begin
         for (int index = 0; index < 6; index++)
           history[index] = result;

@@ -61,8 +61,11 @@ module tb_search;
   integer expected_binary = 0;
   logic settled_check = 1'b0;
 
+  integer lost = 0;
+
   always @(posedge strobe) begin : trial_end
     integer result;
+    logic [6:0] held;
     real started;
     started = $realtime;
     if (slots == 0) begin
@@ -76,10 +79,18 @@ module tb_search;
         fail($sformatf("trial %0d carries code %0d, reference %0d", model.trial, ones, model.trial_code()));
       @(negedge clk);
       model.decide(comp, result);
-      if (result >= 0) begin
-        expected_code = result;
-        expected_centre = conversion_start + 480e3;
-        expected_binary = model.current_binary;
+      if (result != model.NONE) begin
+        if (result == model.LOST) begin
+          lost++;
+          held = code;
+          #2000;
+          if (code !== held)
+            fail("code changed after a conversion that lost the input");
+        end else begin
+          expected_code = result;
+          expected_centre = conversion_start + 480e3;
+          expected_binary = model.current_binary;
+        end
         model.start_conversion();
         conversion_start = started;
       end
@@ -170,6 +181,18 @@ module tb_search;
     if (model.fallbacks != fallbacks_before)
       fail("small step fell back");
 
+    // full-scale steps: the conversion that lost the input gives no code, and
+    // the first code after the step is already the binary one
+    fallbacks_before = model.fallbacks;
+    node.iin_na = -19.9;
+    next_code(value);
+    if (value != 0) fail($sformatf("first code after a full-scale step down %0d, not 0", value));
+    node.iin_na = 19.9;
+    next_code(value);
+    if (value != 127) fail($sformatf("first code after a full-scale step up %0d, not 127", value));
+    if (model.fallbacks != fallbacks_before + 2)
+      fail("full-scale steps did not fall back twice");
+
     // 30 Hz sine at 90 % of full scale
     sine_start = $realtime;
     sine_amplitude_na = 18.0;
@@ -196,6 +219,8 @@ module tb_search;
     hold_dc(-25.0, 4, "below full scale");
     hold_dc(0.1, 4, "back at mid-scale");
 
+    if (lost != model.fallbacks)
+      fail($sformatf("%0d conversions lost the input, %0d fell back", lost, model.fallbacks));
     $display("conversions: %0d, binary %0d, predictive %0d, fallbacks %0d", conversions,
              model.binary_conversions, model.predicted_conversions, model.fallbacks);
     $display("failures = %0d", failures);
