@@ -32,15 +32,18 @@ vng ngp ng 0
 enc nc 0 vcasn 0 1
 vnc ncp nc 0
 vnd nd 0 {vdd/2}
-xn1 n1 ngp 0 0 sg13_lv_nmos w=1u l=10u
-xn2 n2 ngp n1 0 sg13_lv_nmos w=1u l=10u
-xn3 n3 ngp n2 0 sg13_lv_nmos w=1u l=10u
-xn4 n4 ngp n3 0 sg13_lv_nmos w=1u l=10u
-xn5 n5 ngp n4 0 sg13_lv_nmos w=1u l=10u
-xn6 n6 ngp n5 0 sg13_lv_nmos w=1u l=10u
-xn7 n7 ngp n6 0 sg13_lv_nmos w=1u l=10u
-xn8 n8 ngp n7 0 sg13_lv_nmos w=1u l=10u
-xnc nd ncp n8 0 sg13_lv_nmos w=1u l=4u
+xn1 n1 ngp 0 0 sg13_lv_nmos w=0.5u l=10u
+xn2 n2 ngp n1 0 sg13_lv_nmos w=0.5u l=10u
+xn3 n3 ngp n2 0 sg13_lv_nmos w=0.5u l=10u
+xn4 n4 ngp n3 0 sg13_lv_nmos w=0.5u l=10u
+xn5 n5 ngp n4 0 sg13_lv_nmos w=0.5u l=10u
+xn6 n6 ngp n5 0 sg13_lv_nmos w=0.5u l=10u
+xn7 n7 ngp n6 0 sg13_lv_nmos w=0.5u l=10u
+xn8 n8 ngp n7 0 sg13_lv_nmos w=0.5u l=10u
+xn9 n9 ngp n8 0 sg13_lv_nmos w=0.5u l=10u
+xn10 n10 ngp n9 0 sg13_lv_nmos w=0.5u l=10u
+xnc1 nc1 ncp n10 0 sg13_lv_nmos w=0.5u l=10u
+xnc2 nd ncp nc1 0 sg13_lv_nmos w=0.5u l=10u
 
 * dac pmos half unit and cascode
 epg pg 0 ibn 0 1
@@ -53,28 +56,30 @@ xp2 p2 pgp p1 vdda sg13_lv_pmos w=2u l=10u
 xpc pdr pcp p2 vdda sg13_lv_pmos w=1u l=1u
 
 * bias nmos output stack
-ebg bg 0 iref 0 1
+ebg bg 0 xbias.ngate 0 1
 vbg bgp bg 0
 vbt btp bg 0
 ebd bd 0 ibn 0 1
-xb1 b1 bgp 0 0 sg13_lv_nmos w=5u l=10u
-xb2 b2 bgp b1 0 sg13_lv_nmos w=5u l=10u
-xb3 b3 bgp b2 0 sg13_lv_nmos w=5u l=10u
-xb4 b4 bgp b3 0 sg13_lv_nmos w=5u l=10u
-xb5 b5 bgp b4 0 sg13_lv_nmos w=5u l=10u
-xb6 b6 bgp b5 0 sg13_lv_nmos w=5u l=10u
+xb1 b1 bgp 0 0 sg13_lv_nmos w=5.035u l=10u
+xb2 b2 bgp b1 0 sg13_lv_nmos w=5.035u l=10u
+xb3 b3 bgp b2 0 sg13_lv_nmos w=5.035u l=10u
+xb4 b4 bgp b3 0 sg13_lv_nmos w=5.035u l=10u
+xb5 b5 bgp b4 0 sg13_lv_nmos w=5.035u l=10u
+xb6 b6 bgp b5 0 sg13_lv_nmos w=5.035u l=10u
 xbt bt btp b6 0 sg13_lv_nmos w=8u l=2u
-vbx bxg pd_b 0
-xbx bd bxg bt 0 sg13_lv_nmos w=0.3u l=0.13u
+ebx bx 0 iref 0 1
+vbx bxg bx 0
+xbx1 bc bxg bt 0 sg13_lv_nmos w=0.5u l=0.13u
+xbx2 bd bxg bc 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * bias pmos output stack
 eqg qg 0 xbias.vbp 0 1
 vqg qgp qg 0
 vqt qtp qg 0
 eqd qd 0 ibp 0 1
-xq1 q1 qgp vdda vdda sg13_lv_pmos w=4u l=10u
-xq2 q2 qgp q1 vdda sg13_lv_pmos w=4u l=10u
-xq3 q3 qgp q2 vdda sg13_lv_pmos w=4u l=10u
+xq1 q1 qgp vdda vdda sg13_lv_pmos w=4.005u l=10u
+xq2 q2 qgp q1 vdda sg13_lv_pmos w=4.005u l=10u
+xq3 q3 qgp q2 vdda sg13_lv_pmos w=4.005u l=10u
 xqt qd qtp q3 vdda sg13_lv_pmos w=8u l=1u
 
 .control
@@ -112,9 +117,9 @@ set bias_p_top = "$&slope"
 * kit Pelgrom figures in V um, gate areas in um2
 let an = 3.9m
 let ap = 2.2m
-let dac_n = $dac_n_mirror^2*an^2/80*(1/2 + 1/10) + $dac_n_cascode^2*an^2/4*(1 + 1/5)
+let dac_n = $dac_n_mirror^2*an^2/50*(1/2 + 1/10) + $dac_n_cascode^2*an^2/10*(1 + 1/5)
 let dac_p = $dac_p_mirror^2*ap^2/40*(1/2 + 1/10) + $dac_p_cascode^2*ap^2/1*(1 + 1/5)
-let bias_n = 2*($bias_n_stack^2*an^2/300 + $bias_n_top^2*an^2/16 + $bias_n_cut^2*an^2/0.039)
+let bias_n = 2*($bias_n_stack^2*an^2/300 + $bias_n_top^2*an^2/16 + $bias_n_cut^2*an^2/0.13)
 let bias_p = 2*($bias_p_stack^2*ap^2/120 + $bias_p_top^2*ap^2/8)
 let gm_id_dac_n = $dac_n_mirror
 let gm_id_dac_p = $dac_p_mirror

@@ -9,3 +9,5 @@ Long NMOS devices in this kit also have a low intrinsic gain in weak inversion (
 ## Fix
 
 The NMOS half units are 1 um by 80 um (eight 10 um segments in series), which puts them in moderate inversion and lifts the reference gate to about 0.25 V. The vcasn generator in necia_bias places a replica of the DAC cascode density (1.25 um by 4 um at 25 nA) over a triode stack of eight 1 um by 10 um devices, which sets the mirror drains to about 0.12 V. The output cascode is 1 um by 4 um to keep the switched drain small. The sink still reads 0.45 % above a fifth of ibp at tt, but the offset at vmid is within 0.035 nA at tt, ss_cold and ff_hot (`benches/blocks/dac_current.sp`).
+
+The half units and the cascodes were resized later (`dac-nmos-output-conductance.md`).
