@@ -38,7 +38,9 @@ xdut vdda vddd 0 iin iref iref_en clk rst_n sleep
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(valid) v(ready)
 save i(vdda) v(vdda) v(iin_value) v(iin) v(xdut.hold)
-tran 50n 1120u
+* steps are held to one clock; without that, one ff_hot run stopped at a clock edge with a
+* timestep too small, the psp matrix holding nan
+tran 50n 1120u 0 1u
 
 * the first valid after wake-up carries the first conversion
 meas tran start when v(ready)=0.5 rise=1
