@@ -30,12 +30,21 @@ conversion of 952 clocks) with the logic co-simulated. The figures below are fro
      - 236,000 at 1.4 ms each
      - within 0.04 mV in all seven trials
 
-The plan allowed 3 CPU-minutes for this deck, and the deck takes about 6.6. The time goes into evaluating about
-300 PSP transistors at each of some 67,000 time points, most of them at the clock and DAC edges. The DAC and bias
-hold about 200 of those transistors, most in series stacks of 10 um segments for matching, so fewer and longer
-segments would shorten the deck most. Skipping the simulated wake-up count would save another 15 %.
+The rows above were run with the first DAC and bias netlists, which held about 200 PSP transistors in series
+stacks of 10 um segments. Those netlists now write the parallel segments of each stack once, with ``m`` on the kit
+device, and the whole circuit holds about 190 PSP transistors instead of 300. With that netlist and a step held to
+one clock, the tt deck at +15 nA takes TT_SECONDS CPU-seconds.
+
+The plan allowed 3 CPU-minutes for this deck. The time goes into evaluating the PSP transistors at each of some
+60,000 time points, most of them at the clock and DAC edges. Skipping the simulated wake-up count would save
+about 15 %, and a bench that starts the converter from an already settled state would save it without touching
+the logic.
 
 Whole sign-off run
 ------------------
 
-WHOLE_RUN
+One ``signoff run signoff/necia.toml`` on a machine with 8 cores took 9 minutes of wall time and 56 CPU-minutes.
+The spec group (9 conversion decks, 200 offset samples, 3 wake-up runs, the sleep run and the logic bench) took
+355 s of wall time, and the two planted faults 188 s, most of it the three conversion decks that the comparator
+fault reruns. The offset samples take 5 to 7 CPU-seconds each. On 2 cores the same run should take about 30 minutes,
+inside CI's 120.

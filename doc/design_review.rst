@@ -27,8 +27,8 @@ column names the test or run that covers the fix, or the part that is not built 
        35 mV high.
      - high
      - The hold is 10 pF with a reset switch identical to the node's.
-     - The offset bench loads inp as the node and inn as the hold and releases both with the real clamps. The
-       conversion bench at tt, 0 nA.
+     - The offset bench loads inp as the node and inn as the hold and releases both with the real clamps
+       (comparator offset about 0.07 mV without mismatch). The conversion bench at tt, 0 nA, gives code 63.
    * - R3
      - A binary search cannot follow a 30 Hz sine at 90 % of full scale (29.2 dB in an ideal model).
      - high
@@ -60,8 +60,10 @@ column names the test or run that covers the fix, or the part that is not built 
      - vmid is still up to 70 mV off when the clamp opens after a large residue.
      - medium
      - The DAC's switched drain capacitance is held to 1.5 fF, and the model carries vmid.
-     - The charge per DAC transition is measured in ``benches/blocks``. The trial sequence at ss_cold and the
-       model's DNL are not yet built.
+     - ``benches/blocks/dac_charge.sp`` measures the charge per transition with node 75 mV above and below dump:
+       0.12 to 0.13 fC at tt and ff_hot, above the 0.1 fC budget, so it stays listed.
+       ``benches/blocks/dac_ddpm.sp`` plays the DDPM sequences of codes 16, 64 and 112 (error at most 0.11 LSB).
+       The trial sequence at ss_cold and the model's DNL are not yet built.
    * - R8
      - CI time was not counted.
      - medium

@@ -95,8 +95,9 @@ proc figures::conversion {values} {
     set weight [expr {2 * $weight}]
   }
   set ideal [expr {$midcode + [dict get $values input] / $lsb}]
+  # the test currents sit on code edges, so the error is rounded clear of float residue
   return [dict create code $code \
-    error_lsb [expr {$code - $ideal}] \
+    error_lsb [expr {round(1e6 * ($code - $ideal)) / 1e6}] \
     power_uw [expr {-[dict get $values current] * $supply * 1e6}]]
 }
 

@@ -29,7 +29,28 @@ below a hold capacitor that was reset to the same mid-rail level. Seven trials o
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/necia.toml` on the schematic netlists (junction areas
+and estimated wire loads, no layout yet), with the logic co-simulated where the bench holds it. Codes are for the
+first conversion after wake-up, which is a binary search. An error of 0 or -1 LSB is what a perfect converter gives
+at these currents, because they sit on code edges.
+
+| row | limit | result | corners | source |
+|---|---|---|---|---|
+| code at -15, 0, +15 nA, typical | error within ±1 LSB | 16, 63, 111 (error 0, -1, -1 LSB) | tt | schematic |
+| code at -15, 0, +15 nA, every corner | error within ±3 LSB, extracted | ss_cold 16, 63, 111; ff_hot 16, 64, 111 (worst -1 LSB) | tt, ss_cold, ff_hot | schematic; no layout yet |
+| input-referred offset, mean ± 3 sigma of 100 samples | within ±0.9375 nA | not measured: 1 ss_cold and 11 ff_hot samples stop in ngspice; the others give -0.009 ± 0.641 nA (ss_cold) and -0.001 ± 0.420 nA (ff_hot) | ss_cold, ff_hot | schematic |
+| wake-up from power-down release | at most 200 us | 81.2, 106.6, 51.0 us | tt, ss_cold, ff_hot | schematic |
+| power-down analog supply current, reference included | at most 20 nA | 3.44 nA | ff_hot | schematic; no layout yet |
+| analog power with the reference current | at most 2.5 uW | 1.09 to 1.12 uW | tt | schematic |
+| SNDR, 30 Hz sine at 90 % of full scale | at least 38 dB | not built (model) | ss_cold | |
+| model against transistors | within 1 LSB | not built | every corner | |
+| logic bench, failed checks | 0 | 0 | | Icarus and a digital ngspice deck, around a behavioural node model |
+| reset test, unknown outputs | 0 | 0 | | Icarus |
+| stock flow: routing, setup and hold slack | 0, at least 0, at least 0 | not built | | |
+
+`WAKE_CLOCKS` is 160, which covers the slowest measured wake-up (106.6 us at ss_cold) by 50 %. Rows that are not
+met or not built stand in `signoff/pending` with their reasons. The charge per DAC transition (0.12 to 0.13 fC
+at tt and ff_hot, from `benches/blocks/dac_charge.sp`) is above the plan's budget of 0.1 fC.
 
 ## Quick start
 
