@@ -33,12 +33,10 @@ conversion of 952 clocks) with the logic co-simulated. The figures below are fro
 The rows above were run with the first DAC and bias netlists, which held about 200 PSP transistors in series
 stacks of 10 um segments. Those netlists now write the parallel segments of each stack once, with ``m`` on the kit
 device, and the whole circuit holds about 190 PSP transistors instead of 300. With that netlist and a step held to
-one clock, the tt deck at +15 nA takes TT_SECONDS CPU-seconds.
+one clock, the tt deck at +15 nA takes 157 CPU-seconds, inside the plan's 3 CPU-minutes.
 
-The plan allowed 3 CPU-minutes for this deck. The time goes into evaluating the PSP transistors at each of some
-60,000 time points, most of them at the clock and DAC edges. Skipping the simulated wake-up count would save
-about 15 %, and a bench that starts the converter from an already settled state would save it without touching
-the logic.
+The time goes into evaluating the PSP transistors at each time point, most of them at the clock and DAC edges.
+The simulated wake-up count takes about 15 % of the deck.
 
 Whole sign-off run
 ------------------

@@ -10,4 +10,4 @@ ngspice lowers the truncation-error tolerance `trtol` from 7 to 1 as soon as a c
 
 ## Fix
 
-The configuration sets `xtrtol=7`, which restores the usual tolerance for the analog part, and `reltol=1e-3`. The same 60 us then took 14 CPU-seconds and a whole tt conversion about 340. The codes and the trial residues at `reltol=1e-4` are compared in `doc/cpu_time.rst`.
+The configuration sets `xtrtol=7`, which restores the usual tolerance for the analog part, and `reltol=1e-3`. The same 60 us then took 14 CPU-seconds and a whole tt conversion about 400. The trial residues agree with `reltol=1e-4` within 0.04 mV (`doc/cpu_time.rst`). Writing the parallel segments of the DAC's mirror stacks once, with `m` on the kit device, brought the deck to 157 CPU-seconds.
