@@ -32,9 +32,9 @@ $(BUILD)/logic/necia_ctrl_cosim.so: rtl/necia_ctrl_cosim.sv $(RTL)
 
 test-logic: $(LOGIC_TESTS:%=$(BUILD)/logic-tests/%.log)
 
-$(BUILD)/logic-tests/%.log: tests/logic/%.sv $(LOGIC_MODELS) $(RTL)
+$(BUILD)/logic-tests/%.log: tests/logic/%.sv tests/logic/harness.svh $(LOGIC_MODELS) $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $(BUILD)/logic-tests/$* $(RTL) $(LOGIC_MODELS) $<
+	iverilog -g2012 -Wall -I tests/logic -o $(BUILD)/logic-tests/$* $(RTL) $(LOGIC_MODELS) $<
 	vvp -n $(BUILD)/logic-tests/$* > $@.tmp
 	mv $@.tmp $@
 	@grep -qE '^failures = [0-9]+$$' $@ || { echo "$@: no failures figure" >&2; exit 1; }

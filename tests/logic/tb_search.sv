@@ -5,26 +5,9 @@ module tb_search;
   localparam real LSB_NA = 0.3125;
   localparam real PI = 3.14159265358979;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic sleep = 1'b0;
-  logic comp;
-  logic pd, clamp, dpm, strobe, iref_en, valid, ready;
-  logic [6:0] code;
+`include "harness.svh"
 
-  necia_ctrl dut (.*);
-  node_model node (.clk, .clamp, .dpm, .strobe, .comp);
   search_model model ();
-
-  always #500 clk = ~clk;
-
-  integer failures = 0;
-
-  task automatic fail(input string what);
-    failures++;
-    if (failures <= 20)
-      $display("%0t ns: %s", $realtime / 1000.0, what);
-  endtask
 
   // input as a code, and its sine
   real sine_amplitude_na = 0.0;
