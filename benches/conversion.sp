@@ -1,27 +1,18 @@
 * necia conversion of a dc input current, whole circuit with the logic co-simulated
 .include $ROOT/spice/necia_core.spice
+.include $ROOT/benches/sources.inc
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* sensor with 5 pF and 1 Gohm, returned to a bench mid-rail
+* bench sources
 vreturn sensor_return 0 {vdd/2}
-isensor sensor_return iin {iin}
-csensor iin sensor_return 5p
-rsensor iin sensor_return 1g
+xsensor iin sensor_return bench_sensor current={iin}
+xreference vdda iref iref_en bench_reference
+xclock clk bench_clock
 
-* 100 nA reference fed from vdda, following iref_en with a 1 us edge
-benable enable_raw 0 v=v(iref_en)/{vdd}
-rfollow enable_raw enable 1meg
-cfollow enable 0 0.45p
-bref vdda iref i=100n*min(max(v(enable),0),1)
-rref vdda iref 1g
-cref vdda iref 1p
-
-* clock, reset and sleep through 1 kohm with 5 ns edges
-vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclock clock_source clk 1k
+* reset and sleep through 1 kohm with 5 ns edges
 * reset is pulsed after the start, because the co-simulated registers act on edges only
 vreset reset_source 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 2.3u 0 2.305u {vdd})
 rreset reset_source rst_n 1k

@@ -1,5 +1,6 @@
 * necia input-referred offset from the dac currents, node and hold leakage and the comparator on loaded inputs
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/sources.inc
 
 * stage 1 measures the dac currents. Stage 2 measures leakage, capacitance and the comparator
 * without the dac and bias, which would triple the time of every trial
@@ -40,8 +41,7 @@ xbstb strobe strobe_in vddd 0 sg13g2_buf_1
 
 * sensor with 5 pF and 1 Gohm to a bench mid-rail
 vreturn sensor_return 0 {vdd/2}
-csensor node sensor_return 5p
-rsensor node sensor_return 1g
+xsensor node sensor_return bench_sensor current=0
 
 * test current in nA from the search level, flowing during each window only
 vgate gate 0 pulse(0 1 {trials_at+clamp_time+lead} 10n 10n {window-10n} {period})
@@ -69,9 +69,8 @@ xbcmp comp_buf comp vddd 0 sg13g2_buf_1
 * dac with its bias and reference. Its output is held at vmid on its own net, beside its dump.
 * The block comes last, so that dropping it leaves the mismatch of the cells above unchanged
 .if (stage == 1)
-iref vdda iref 100n
-rref vdda iref 1g
-cref vdda iref 1p
+venable iref_en 0 {vdd}
+xreference vdda iref iref_en bench_reference
 vdpm dpm_source 0 pwl(0 0 {down_at} 0 {down_at+5n} {vdd})
 rdpm dpm_source dpm_in 1k
 xbdpm dpm dpm_in vddd 0 sg13g2_buf_1

@@ -1,22 +1,15 @@
 * necia analog supply current in power-down, from a start in sleep with no earlier conversion
 .include $ROOT/spice/necia_core.spice
+.include $ROOT/benches/sources.inc
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* sensor at zero current
+* sensor at zero current and the reference generator
 vreturn sensor_return 0 {vdd/2}
-csensor iin sensor_return 5p
-rsensor iin sensor_return 1g
-
-* 100 nA reference fed from vdda, following iref_en with a 1 us edge
-benable enable_raw 0 v=v(iref_en)/{vdd}
-rfollow enable_raw enable 1meg
-cfollow enable 0 0.45p
-bref vdda iref i=100n*min(max(v(enable),0),1)
-rref vdda iref 1g
-cref vdda iref 1p
+xsensor iin sensor_return bench_sensor current=0
+xreference vdda iref iref_en bench_reference
 
 * sleep rises before the first clock edge, and the clock then stops
 vclock clock_source 0 0

@@ -1,5 +1,6 @@
 * necia wake-up of bias, dac, mid-rail and reset switches after power-down release
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/sources.inc
 
 * supplies
 vdda vdda 0 {vdd}
@@ -20,18 +21,13 @@ xbdpm dpm dpm_in vddd 0 sg13g2_buf_1
 vstrobe strobe_in 0 0
 xbstb strobe strobe_in vddd 0 sg13g2_buf_1
 
-* 100 nA reference fed from vdda, following iref_en with a 1 us edge
-benable enable_raw 0 v=1-v(pd_source)/{vdd}
-rfollow enable_raw enable 1meg
-cfollow enable 0 0.45p
-bref vdda iref i=100n*min(max(v(enable),0),1)
-rref vdda iref 1g
-cref vdda iref 1p
+* reference generator, enabled as pd is released
+benable iref_en 0 v={vdd}-v(pd_source)
+xreference vdda iref iref_en bench_reference
 
 * sensor at zero current
 vreturn sensor_return 0 {vdd/2}
-csensor node sensor_return 5p
-rsensor node sensor_return 1g
+xsensor node sensor_return bench_sensor current=0
 
 * blocks, with the bias and dac currents sensed on their way
 xbias vdda 0 iref pd pd_b ibn_bias ibp_bias vcasn vcasp necia_bias
