@@ -5,15 +5,26 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists logic test-logic logic-bench test check convert clean
+.PHONY: all netlists layout logic test-logic logic-bench test check convert clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
 LOGIC_MODELS := tests/logic/node_model.sv tests/logic/search_model.sv
 
-all: netlists logic
+all: netlists layout logic
 
 netlists: $(CELLS:%=$(BUILD)/spice/%.spice)
+
+# drawn cells, one magic script each, run from the project's root
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/necia_*.tcl)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@test -s $@ || { echo "$@: not written, see $(@D)/$*.log" >&2; exit 1; }
 
 # xschem comments out the top-level subckt lines, so they are restored here
 $(BUILD)/spice/%.spice: xschem/%.sch xschem/xschemrc
