@@ -22,6 +22,9 @@ rsleep sleep_source sleep 1k
 * bench values read back
 vprobe_iin iin_value 0 {iin}
 
+* node capacitor, sensor and wiring, nominal, for the residue in lsb
+.csparam integrating_capacitance=10.6p
+
 xdut vdda vddd 0 iin iref iref_en clk rst_n sleep
 + code0 code1 code2 code3 code4 code5 code6 valid ready necia_core
 
@@ -48,6 +51,13 @@ meas tran input find v(iin_value) at=$&read
 meas tran supply find v(vdda) at=$&read
 meas tran current avg i(vdda) from=$&start to=$&done
 
-print bit0 bit1 bit2 bit3 bit4 bit5 bit6 supply input current > conversion.txt
+* residue of the last trial just before the strobe that decides it, one clock ahead of valid
+let before_strobe = done - 1.02u
+meas tran node_end find v(iin) at=$&before_strobe
+meas tran hold_end find v(xdut.hold) at=$&before_strobe
+let residue = node_end - hold_end
+let integrating = integrating_capacitance
+
+print bit0 bit1 bit2 bit3 bit4 bit5 bit6 supply input current residue integrating > conversion.txt
 .endc
 .end

@@ -25,9 +25,10 @@ xbstb strobe strobe_in vddd 0 sg13g2_buf_1
 benable iref_en 0 v={vdd}-v(pd_source)
 xreference vdda iref iref_en bench_reference
 
-* sensor at zero current
+* sensor, stepped over -20, 0 and +20 nA by the control block
+.param sensor_na=0
 vreturn sensor_return 0 {vdd/2}
-xsensor node sensor_return bench_sensor current=0
+xsensor node sensor_return bench_sensor current={sensor_na*1n}
 
 * blocks, with the bias and dac currents sensed on their way
 xbias vdda 0 iref pd pd_b ibn_bias ibp_bias vcasn vcasp necia_bias
@@ -43,19 +44,25 @@ xbcmp comp_buf comp vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(pd) v(node) v(hold) v(vmid) i(vibn) i(vibp) i(vup) i(vdown)
-tran 0.2u 420u
-meas tran release when v(pd)=0.5 fall=1
-print release > wakeup.txt
-linearize
 set wr_singlescale
 set wr_vecnames
-let ibn = i(vibn)
-let ibp = i(vibp)
-let up = i(vup)
-let down = i(vdown)
-let node = v(node)
-let hold = v(hold)
-wrdata wakeup.wave ibn ibp up down node hold
+foreach current -20 0 20
+  alterparam sensor_na = $current
+  reset
+  save v(pd) v(vdda) v(node) v(hold) v(vmid) i(vibn) i(vibp) i(vup) i(vdown)
+  tran 0.2u 420u
+  meas tran release when v(pd)=0.5 fall=1
+  meas tran supply find v(vdda) at=400u
+  print release supply > wakeup_{$current}.txt
+  linearize
+  let ibn = i(vibn)
+  let ibp = i(vibp)
+  let up = i(vup)
+  let down = i(vdown)
+  let node = v(node)
+  let hold = v(hold)
+  let vmid = v(vmid)
+  wrdata wakeup_{$current}.wave ibn ibp up down node hold vmid
+end
 .endc
 .end

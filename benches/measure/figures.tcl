@@ -4,6 +4,8 @@
 namespace eval figures {
   variable lsb 0.3125e-9
   variable midcode 64
+  variable window 128e-6
+  variable wakeup_currents {-20 negative 0 zero 20 positive}
 }
 
 proc figures::number {text where} {
@@ -76,8 +78,9 @@ proc figures::read_wave {path} {
 proc figures::conversion {values} {
   variable lsb
   variable midcode
+  variable window
   set bits {bit0 bit1 bit2 bit3 bit4 bit5 bit6}
-  require $values [list {*}$bits supply input current] conversion
+  require $values [list {*}$bits supply input current residue integrating] conversion
   set supply [dict get $values supply]
   if {$supply <= 0} {
     error "conversion: supply $supply V"
@@ -95,15 +98,32 @@ proc figures::conversion {values} {
     set weight [expr {2 * $weight}]
   }
   set ideal [expr {$midcode + [dict get $values input] / $lsb}]
+
+  # the last trial tested the code with its lsb set; its residue on the integrating
+  # capacitance says how far the input lay from that trial's level
+  set capacitance [dict get $values integrating]
+  if {$capacitance <= 0} {
+    error "conversion: integrating capacitance $capacitance F"
+  }
+  set residue [dict get $values residue]
+  set step [expr {$lsb * $window / $capacitance}]
+  set kept [expr {$code & 1}]
+  if {abs($residue) > 0.25 * $step && ($residue > 0) != $kept} {
+    error "conversion: residue [format %.2f [expr {1e3 * $residue}]] mV disagrees with the last decision"
+  }
+  set analog [expr {($code | 1) + $residue / $step}]
+
   # the test currents sit on code edges, so the error is rounded clear of float residue
   return [dict create code $code \
     error_lsb [expr {round(1e6 * ($code - $ideal)) / 1e6}] \
+    analog_error_lsb [expr {$analog - $ideal}] \
     power_uw [expr {-[dict get $values current] * $supply * 1e6}]]
 }
 
 # time from release until every signal stays in its band about its final value;
-# bands are {column relative tolerance} or {column absolute tolerance}, and each
-# signal must stay in its band for the last quarter of the record after release
+# bands are {column relative tolerance}, {column absolute tolerance} or
+# {column about:other tolerance}, the last about the other column's final value, and
+# each signal must stay in its band for the last quarter of the record after release
 proc figures::settling {columns release bands} {
   set times [dict get $columns time]
   if {$release < [lindex $times 0] || $release >= [lindex $times end]} {
@@ -117,6 +137,13 @@ proc figures::settling {columns release bands} {
     }
     set samples [dict get $columns $name]
     set final [lindex $samples end]
+    if {[regexp {^about:(.+)$} $kind -> other]} {
+      if {![dict exists $columns $other]} {
+        error "settling: no column $other"
+      }
+      set final [lindex [dict get $columns $other] end]
+      set kind absolute
+    }
     switch -- $kind {
       relative { set band [expr {abs($final) * $tolerance}] }
       absolute { set band $tolerance }
@@ -153,14 +180,34 @@ proc figures::wakeup {columns values} {
   require $values {release} wakeup
   set bands {
     ibn relative 0.01 ibp relative 0.01 up relative 0.01 down relative 0.01
-    node absolute 0.01 hold absolute 0.01
+    node about:vmid 0.01 hold about:vmid 0.01
   }
   foreach {name kind tolerance} $bands {
     if {![dict exists $columns $name]} {
       error "wakeup: no column $name"
     }
   }
-  return [dict create wake_us [expr {1e6 * [settling $columns [dict get $values release] $bands]}]]
+  return [expr {1e6 * [settling $columns [dict get $values release] $bands]}]
+}
+
+# wake-up at each sensor current, judged about the mid-rail that current settles to
+proc figures::wakeups {folder} {
+  variable wakeup_currents
+  set figures [dict create]
+  set worst ""
+  foreach {current label} $wakeup_currents {
+    set columns [read_wave [file join $folder wakeup_$current.wave]]
+    set time [wakeup $columns [read_scalars [file join $folder wakeup_$current.txt]]]
+    set supply [dict get [read_scalars [file join $folder wakeup_$current.txt]] supply]
+    set offset [expr {[lindex [dict get $columns vmid] end] - $supply / 2}]
+    dict set figures wake_${label}_us $time
+    dict set figures vmid_offset_${label}_mv [expr {1e3 * $offset}]
+    if {$worst eq "" || $time > $worst} {
+      set worst $time
+    }
+  }
+  dict set figures wake_us $worst
+  return $figures
 }
 
 # the macro must be parked, with comp forced low, for the current to count as sleep current
@@ -196,10 +243,7 @@ proc figures::main {arguments} {
   switch -- $kind {
     conversion { print [conversion [read_scalars [file join $folder conversion.txt]]] }
     sleep { print [sleep [read_scalars [file join $folder sleep.txt]]] }
-    wakeup {
-      print [wakeup [read_wave [file join $folder wakeup.wave]] \
-        [read_scalars [file join $folder wakeup.txt]]]
-    }
+    wakeup { print [wakeups $folder] }
     default { error "unknown bench $kind" }
   }
 }

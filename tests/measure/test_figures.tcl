@@ -43,6 +43,30 @@ test conversion-one-lsb {one lsb of input moves the error by one} -body {
   format %.3f [dict get [figures::conversion $values] error_lsb]
 } -result -1.000
 
+test conversion-analog-known {half a step below the last trial's level reads half an lsb above the code} -body {
+  set result [figures::conversion [figures::read_scalars [case conversion_112.txt]]]
+  format %.3f [dict get $result analog_error_lsb]
+} -result 0.500
+
+test conversion-analog-kept {a kept last trial adds its residue to the code} -body {
+  set values [figures::read_scalars [case conversion_112.txt]]
+  dict set values bit0 1.2
+  dict set values residue 2.8305e-03
+  format %.3f [dict get [figures::conversion $values] analog_error_lsb]
+} -result 1.750
+
+test conversion-analog-sign {a residue whose sign disagrees with the last decision fails} -body {
+  set values [figures::read_scalars [case conversion_112.txt]]
+  dict set values residue 1.887e-03
+  figures::conversion $values
+} -returnCodes error -match glob -result {*disagrees with the last decision}
+
+test conversion-analog-no-capacitance {a missing integrating capacitance fails} -body {
+  set values [figures::read_scalars [case conversion_112.txt]]
+  dict unset values integrating
+  figures::conversion $values
+} -returnCodes error -match glob -result {*no value for integrating*}
+
 test conversion-midlevel {a bit between the rails fails} -body {
   figures::conversion [figures::read_scalars [case conversion_midlevel.txt]]
 } -returnCodes error -match glob -result {*bit3 at 0.508*}
@@ -94,6 +118,63 @@ test settling-already {a signal that starts settled fails, since the release did
 test settling-no-column {a missing signal fails} -body {
   figures::settling [dict create time {0 1e-6} a {0 1}] 0 {b relative 0.01}
 } -returnCodes error -match glob -result {*no column b}
+
+test settling-about-other {a band about another column's final value} -body {
+  lassign [exponential 0 10e-6 0.605 0.05e-6 300e-6] times node
+  set flat [lrepeat [llength $times] 0.6]
+  set columns [dict create time $times node $node vmid $flat]
+  list [format %.2f [expr {1e6 * [figures::settling $columns 0 {node about:vmid 0.01}]}]] \
+       [format %.2f [expr {1e6 * [figures::settling $columns 0 {node absolute 0.01}]}]]
+} -result {36.95 41.00}
+
+test settling-about-missing {a band about a missing column fails} -body {
+  lassign [exponential 0 10e-6 0.6 0.05e-6 300e-6] times node
+  figures::settling [dict create time $times node $node] 0 {node about:vmid 0.01}
+} -returnCodes error -match glob -result {*no column vmid}
+
+# a wake-up record as the deck writes it, every signal settling with the same time constant
+proc write_wakeup {folder current tau} {
+  lassign [exponential 20e-6 $tau 1.0 0.2e-6 420e-6] times shape
+  set channel [open [file join $folder wakeup_$current.wave] w]
+  puts $channel "time ibn ibp up down node hold vmid"
+  foreach time $times value $shape {
+    set vmid [expr {(0.5 + 1e-3 * $current) * $value}]
+    puts $channel [list $time [expr {1e-7 * $value}] [expr {1e-7 * $value}] [expr {2e-8 * $value}] \
+      [expr {2e-8 * $value}] $vmid $vmid $vmid]
+  }
+  close $channel
+  set channel [open [file join $folder wakeup_$current.txt] w]
+  puts $channel "release = 2.0e-05\nsupply = 1.0"
+  close $channel
+}
+
+proc wakeup_folder {taus} {
+  set folder [file join $::here .. .. build check wakeup-[join $taus -]]
+  file delete -force $folder
+  file mkdir $folder
+  foreach current {-20 0 20} tau $taus {
+    write_wakeup $folder $current $tau
+  }
+  return $folder
+}
+
+test wakeups-worst-either-order {the slowest sensor current sets wake_us in either order} -body {
+  set forward [figures::wakeups [wakeup_folder {10e-6 20e-6 5e-6}]]
+  set backward [figures::wakeups [wakeup_folder {5e-6 10e-6 20e-6}]]
+  list [format %.1f [dict get $forward wake_us]] [format %.1f [dict get $backward wake_us]] \
+       [format %.1f [dict get $forward wake_zero_us]] [format %.1f [dict get $backward wake_positive_us]]
+} -result {92.0 92.0 92.0 92.0}
+
+test wakeups-midrail-offset {the settled mid-rail's distance from half the supply, with its sign} -body {
+  set result [figures::wakeups [wakeup_folder {10e-6 10e-6 10e-6}]]
+  list [format %.1f [dict get $result vmid_offset_negative_mv]] [format %.1f [dict get $result vmid_offset_positive_mv]]
+} -result {-20.0 20.0}
+
+test wakeups-missing-current {a missing sensor current fails} -body {
+  set folder [wakeup_folder {10e-6 10e-6 10e-6}]
+  file delete [file join $folder wakeup_20.wave]
+  figures::wakeups $folder
+} -returnCodes error -match glob -result {*wakeup_20.wave: missing}
 
 test wave-short-line {a wave file with a short line fails} -body {
   figures::read_wave [case wave_short.wave]
