@@ -5,6 +5,7 @@
 * stage 1 measures the dac currents. Stage 2 measures leakage, capacitance and the comparator
 * without the dac and bias, which would triple the time of every trial
 .param stage=1
+.param strobe_fall=5n
 .param open_at=1u down_at=5u probe_at=15.5u trials_at=18u
 .param clamp_time=1u lead=0.1u window=16u
 .param floating={lead+window+20n}
@@ -34,8 +35,9 @@ xbcl clamp clamp_in vddd 0 sg13g2_buf_1
 xicl clamp_b clamp_in vddd 0 sg13g2_inv_1
 
 * edges that fall within a rounding error of each other stop ngspice with a timestep too small,
-* so the strobe falls 15 ns before the clamp closes and the test current ends 10 ns before the strobe
-vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 5n 5n 0.475u {period})
+* so the strobe falls 15 ns before the clamp closes and the test current ends 10 ns before the strobe.
+* The strobe's fall comes after the decision and before the clamp, so its slope cannot move the offset
+vstrobe strobe_source 0 pulse(0 {vdd} {first_strobe} 5n {strobe_fall} 0.475u {period})
 rstrobe strobe_source strobe_in 1k
 xbstb strobe strobe_in vddd 0 sg13g2_buf_1
 

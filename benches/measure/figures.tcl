@@ -226,6 +226,47 @@ proc figures::sleep {values} {
   return [dict create iavdd_na [expr {-[dict get $values current] * 1e9}]]
 }
 
+# a decision must sit at a rail, high when the node ended above hold
+proc figures::decision {values name supply where} {
+  set level [expr {[dict get $values $name] / $supply}]
+  if {$level > 0.2 && $level < 0.8} {
+    error "$where: $name at [format %.3f $level] of the supply"
+  }
+  return [expr {$level >= 0.8}]
+}
+
+# the trial after a full-scale residue, once with the input a margin above its level
+# and once below; both decisions must follow the residue's sign
+proc figures::recovery {folder} {
+  set names {node_first hold_first decided_first vmid_before vmid_release node_second hold_second decided_second supply}
+  set figures [dict create]
+  set errors 0
+  set shift 0
+  foreach {side label expected} {0.1 above 1 -0.1 below 0} {
+    set values [read_scalars [file join $folder recovery_$side.txt]]
+    require $values $names recovery
+    set supply [dict get $values supply]
+    if {$supply <= 0} {
+      error "recovery: supply $supply V"
+    }
+    if {![decision $values decided_first $supply recovery]} {
+      error "recovery: the full-scale first trial was decided below"
+    }
+    set release [expr {[dict get $values vmid_release] - [dict get $values vmid_before]}]
+    if {abs($release) > abs($shift)} {
+      set shift $release
+    }
+    dict set figures first_residue_mv [expr {1e3 * ([dict get $values node_first] - [dict get $values hold_first])}]
+    dict set figures residue_${label}_mv [expr {1e3 * ([dict get $values node_second] - [dict get $values hold_second])}]
+    if {[decision $values decided_second $supply recovery] != $expected} {
+      incr errors
+    }
+  }
+  dict set figures vmid_release_mv [expr {1e3 * $shift}]
+  dict set figures wrong_decisions $errors
+  return $figures
+}
+
 proc figures::print {figures} {
   dict for {name value} $figures {
     puts "$name = [format %.6g $value]"
@@ -237,13 +278,14 @@ proc figures::main {arguments} {
     lappend arguments $::env(SIGNOFF_DIR)
   }
   if {[llength $arguments] != 2} {
-    error "usage: figures.tcl conversion|wakeup|sleep \[FOLDER\], the folder defaulting to SIGNOFF_DIR"
+    error "usage: figures.tcl conversion|wakeup|sleep|recovery \[FOLDER\], the folder defaulting to SIGNOFF_DIR"
   }
   lassign $arguments kind folder
   switch -- $kind {
     conversion { print [conversion [read_scalars [file join $folder conversion.txt]]] }
     sleep { print [sleep [read_scalars [file join $folder sleep.txt]]] }
     wakeup { print [wakeups $folder] }
+    recovery { print [recovery $folder] }
     default { error "unknown bench $kind" }
   }
 }
