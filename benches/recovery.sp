@@ -5,20 +5,20 @@
 * the first trial runs code 32 against 10 nA, a net 20 nA into the node. The second runs
 * code 96 against the same input, offset from its level by margin lsb
 .param margin=0.1
-.param awake=150u first={awake} second={first+136u}
+.param awake=20u first={awake} second={first+136u}
 .param sensor={(32+margin)*0.3125n}
-.csparam first={first} second={second}
+.csparam first={first} second={second} side={margin}
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* power-down released at 5 us, then the wake count with the clamp closed
-vpd pd_source 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
+* awake from the start, the clamp closed until the first trial
+vpd pd_source 0 0
 rpd pd_source pd_in 1k
 xbpd pd pd_in vddd 0 sg13g2_buf_1
 xipd pd_b pd_in vddd 0 sg13g2_inv_1
-benable iref_en 0 v={vdd}-v(pd_source)
+venable iref_en 0 {vdd}
 xreference vdda iref iref_en bench_reference
 
 * clamp opens at each trial's slot 0 and closes half a clock after its strobe
@@ -33,9 +33,11 @@ vstrobe strobe_source 0 pwl(0 0 {first+128u} 0 {first+128u+5n} {vdd} {first+128.
 rstrobe strobe_source strobe_in 1k
 xbstb strobe strobe_in vddd 0 sg13g2_buf_1
 
-* ddpm sequences: code 32 sinks in the slots n = 2 mod 4, code 96 in every slot but n = 0 mod 4
-vcode32 dpm_mid 0 pulse(0 {vdd} {first+2u} 5n 5n {1u-5n} 4u 32)
-vcode96 dpm_source dpm_mid pulse(0 {vdd} {second+1u} 5n 5n {3u-5n} 4u 32)
+* ddpm sequences: code 32 sinks in the slots n = 2 mod 4, code 96 in every slot but n = 0 mod 4.
+* The edges are the logic's 2 ns, because 5 ns edges through 1 kohm stopped ngspice on a time step
+* at ss_cold
+vcode32 dpm_mid 0 pulse(0 {vdd} {first+2u} 2n 2n {1u-2n} 4u 32)
+vcode96 dpm_source dpm_mid pulse(0 {vdd} {second+1u} 2n 2n {3u-2n} 4u 32)
 rdpm dpm_source dpm_in 1k
 xbdpm dpm dpm_in vddd 0 sg13g2_buf_1
 
@@ -58,21 +60,18 @@ let first_read = first + 128.3u
 let second_end = second + 128u - 20n
 let second_read = second + 128.3u
 let before = first - 1u
-foreach side 0.1 -0.1
-  alterparam margin = $side
-  reset
-  save v(node) v(hold) v(vmid) v(comp_buf) v(vdda)
-  tran 0.5u 430u 0 1u
-  meas tran node_first find v(node) at=$&first_end
-  meas tran hold_first find v(hold) at=$&first_end
-  meas tran decided_first find v(comp_buf) at=$&first_read
-  meas tran vmid_before find v(vmid) at=$&before
-  meas tran vmid_release find v(vmid) at=$&second
-  meas tran node_second find v(node) at=$&second_end
-  meas tran hold_second find v(hold) at=$&second_end
-  meas tran decided_second find v(comp_buf) at=$&second_read
-  meas tran supply find v(vdda) at=$&second_read
-  print node_first hold_first decided_first vmid_before vmid_release node_second hold_second decided_second supply > recovery_{$side}.txt
-end
+save v(node) v(hold) v(vmid) v(comp_buf) v(vdda)
+tran 0.5u 300u 0 1u
+meas tran node_first find v(node) at=$&first_end
+meas tran hold_first find v(hold) at=$&first_end
+meas tran decided_first find v(comp_buf) at=$&first_read
+meas tran vmid_before find v(vmid) at=$&before
+meas tran vmid_release find v(vmid) at=$&second
+meas tran node_second find v(node) at=$&second_end
+meas tran hold_second find v(hold) at=$&second_end
+meas tran decided_second find v(comp_buf) at=$&second_read
+meas tran supply find v(vdda) at=$&second_read
+let margin = side
+print margin node_first hold_first decided_first vmid_before vmid_release node_second hold_second decided_second supply > recovery.txt
 .endc
 .end

@@ -235,36 +235,26 @@ proc figures::decision {values name supply where} {
   return [expr {$level >= 0.8}]
 }
 
-# the trial after a full-scale residue, once with the input a margin above its level
-# and once below; both decisions must follow the residue's sign
-proc figures::recovery {folder} {
-  set names {node_first hold_first decided_first vmid_before vmid_release node_second hold_second decided_second supply}
-  set figures [dict create]
-  set errors 0
-  set shift 0
-  foreach {side label expected} {0.1 above 1 -0.1 below 0} {
-    set values [read_scalars [file join $folder recovery_$side.txt]]
-    require $values $names recovery
-    set supply [dict get $values supply]
-    if {$supply <= 0} {
-      error "recovery: supply $supply V"
-    }
-    if {![decision $values decided_first $supply recovery]} {
-      error "recovery: the full-scale first trial was decided below"
-    }
-    set release [expr {[dict get $values vmid_release] - [dict get $values vmid_before]}]
-    if {abs($release) > abs($shift)} {
-      set shift $release
-    }
-    dict set figures first_residue_mv [expr {1e3 * ([dict get $values node_first] - [dict get $values hold_first])}]
-    dict set figures residue_${label}_mv [expr {1e3 * ([dict get $values node_second] - [dict get $values hold_second])}]
-    if {[decision $values decided_second $supply recovery] != $expected} {
-      incr errors
-    }
+# the trial after a full-scale residue, with the input a margin in lsb above or below
+# that trial's level; its decision must follow the sign of the margin
+proc figures::recovery {values} {
+  require $values {margin node_first hold_first decided_first vmid_before vmid_release node_second hold_second decided_second supply} recovery
+  set supply [dict get $values supply]
+  if {$supply <= 0} {
+    error "recovery: supply $supply V"
   }
-  dict set figures vmid_release_mv [expr {1e3 * $shift}]
-  dict set figures wrong_decisions $errors
-  return $figures
+  if {[dict get $values margin] == 0} {
+    error "recovery: a margin of zero has no right decision"
+  }
+  if {![decision $values decided_first $supply recovery]} {
+    error "recovery: the full-scale first trial was decided below"
+  }
+  set expected [expr {[dict get $values margin] > 0}]
+  return [dict create \
+    first_residue_mv [expr {1e3 * ([dict get $values node_first] - [dict get $values hold_first])}] \
+    vmid_release_mv [expr {1e3 * ([dict get $values vmid_release] - [dict get $values vmid_before])}] \
+    residue_mv [expr {1e3 * ([dict get $values node_second] - [dict get $values hold_second])}] \
+    wrong_decision [expr {[decision $values decided_second $supply recovery] != $expected}]]
 }
 
 proc figures::print {figures} {
@@ -285,7 +275,7 @@ proc figures::main {arguments} {
     conversion { print [conversion [read_scalars [file join $folder conversion.txt]]] }
     sleep { print [sleep [read_scalars [file join $folder sleep.txt]]] }
     wakeup { print [wakeups $folder] }
-    recovery { print [recovery $folder] }
+    recovery { print [recovery [read_scalars [file join $folder recovery.txt]]] }
     default { error "unknown bench $kind" }
   }
 }

@@ -184,6 +184,43 @@ test wave-good {a wave file is read by column} -body {
   dict get [figures::read_wave [case wave_good.wave]] a
 } -result {0.0 0.5 1.0}
 
+# recovery after a full-scale residue
+proc recovery_case {} {
+  return [figures::read_scalars [case recovery_above.txt]]
+}
+
+test recovery-known {residues and the mid-rail step in mV, a low decision on a margin above is wrong} -body {
+  set result [figures::recovery [recovery_case]]
+  list [format %.2f [dict get $result first_residue_mv]] [format %.2f [dict get $result vmid_release_mv]] \
+       [format %.2f [dict get $result residue_mv]] [dict get $result wrong_decision]
+} -result {240.76 55.76 -1.63 1}
+
+test recovery-below {the same low decision on a margin below is right} -body {
+  set values [recovery_case]
+  dict set values margin -0.1
+  dict get [figures::recovery $values] wrong_decision
+} -result 0
+
+test recovery-high-above {a high decision on a margin above is right, and wrong below} -body {
+  set values [recovery_case]
+  dict set values decided_second 0.999
+  set above [dict get [figures::recovery $values] wrong_decision]
+  dict set values margin -0.1
+  list $above [dict get [figures::recovery $values] wrong_decision]
+} -result {0 1}
+
+test recovery-midlevel {a decision between the rails fails} -body {
+  set values [recovery_case]
+  dict set values decided_second 0.5
+  figures::recovery $values
+} -returnCodes error -match glob -result {*decided_second at 0.500*}
+
+test recovery-missing {a missing value fails} -body {
+  set values [recovery_case]
+  dict unset values vmid_release
+  figures::recovery $values
+} -returnCodes error -match glob -result {*no value for vmid_release*}
+
 # sleep
 test sleep-sign {a supply source delivering 5 nA reads 5 nA} -body {
   format %.3f [dict get [figures::sleep [dict create current -5e-9 comp 1e-4 parked 1.32 supply 1.32]] iavdd_na]
