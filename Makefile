@@ -5,7 +5,7 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout logic test-logic logic-bench test check convert clean
+.PHONY: all netlists layout logic test-logic logic-bench test check convert dc-inputs recovery clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
@@ -75,6 +75,19 @@ IIN ?= 1.5e-8
 # one conversion at the typical corner, through the sign-off tool's simulation of one bench
 convert: all
 	signoff sim signoff/necia.toml conversion --corner tt --at iin=$(IIN)
+
+# runs kept out of CI, whose results are recorded in doc/runs.rst
+OFFLINE := signoff/offline/necia_offline.toml
+JOBS ?= 3
+
+# conversions of dc inputs half an lsb inside codes between the test currents, at tt
+DC_INPUTS := -1.765625e-8,-1.078125e-8,-4.21875e-9,2.34375e-9,8.90625e-9,1.796875e-8
+
+dc-inputs: all
+	signoff sim signoff/necia.toml conversion --corner tt --at iin=$(DC_INPUTS) -j $(JOBS) --out $(BUILD)/runs/dc-inputs
+
+recovery: all
+	signoff sim $(OFFLINE) recovery --corner ss_cold --at margin=0.1,-0.1 -j 2 --out $(BUILD)/runs/recovery
 
 clean:
 	rm -rf $(BUILD)

@@ -31,10 +31,16 @@ xdut vdda vddd 0 iin iref iref_en clk rst_n sleep
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(valid) v(ready)
-save i(vdda) v(vdda) v(iin_value) v(iin) v(xdut.hold)
+save i(vdda) v(vdda) v(iin_value) v(iin) v(xdut.hold) v(xdut.comp) v(xdut.pd)
 * steps are held to one clock; without that, one ff_hot run stopped at a clock edge with a
 * timestep too small, the psp matrix holding nan
 tran 50n 1120u 0 1u
+
+* state at the end of the reset pulse, whatever the operating point left
+meas tran parked_pd find v(xdut.pd) at=2.29u
+meas tran parked_comp find v(xdut.comp) at=2.29u
+meas tran parked_node find v(iin) at=2.29u
+meas tran parked_hold find v(xdut.hold) at=2.29u
 
 * the first valid after wake-up carries the first conversion
 meas tran start when v(ready)=0.5 rise=1
@@ -58,6 +64,7 @@ meas tran hold_end find v(xdut.hold) at=$&before_strobe
 let residue = node_end - hold_end
 let integrating = integrating_capacitance
 
-print bit0 bit1 bit2 bit3 bit4 bit5 bit6 supply input current residue integrating > conversion.txt
+print bit0 bit1 bit2 bit3 bit4 bit5 bit6 supply input current residue integrating
++ parked_pd parked_comp parked_node parked_hold > conversion.txt
 .endc
 .end

@@ -49,11 +49,15 @@ set wr_vecnames
 foreach current -20 0 20
   alterparam sensor_na = $current
   reset
-  save v(pd) v(vdda) v(node) v(hold) v(vmid) i(vibn) i(vibp) i(vup) i(vdown)
+  save v(pd) v(vdda) v(comp) v(node) v(hold) v(vmid) i(vibn) i(vibp) i(vup) i(vdown)
   tran 0.2u 420u
   meas tran release when v(pd)=0.5 fall=1
   meas tran supply find v(vdda) at=400u
-  print release supply > wakeup_{$current}.txt
+  meas tran parked_pd find v(pd) at=19.9u
+  meas tran parked_comp find v(comp) at=19.9u
+  meas tran parked_node find v(node) at=19.9u
+  meas tran parked_hold find v(hold) at=19.9u
+  print release supply parked_pd parked_comp parked_node parked_hold > wakeup_{$current}.txt
   linearize
   let ibn = i(vibn)
   let ibp = i(vibp)

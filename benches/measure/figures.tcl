@@ -74,6 +74,22 @@ proc figures::read_wave {path} {
   return $columns
 }
 
+# a run must leave reset or power-down parked, with comp low and node and hold clamped
+# together, so that the state the operating point left cannot reach a figure
+proc figures::parked {values supply where} {
+  require $values {parked_pd parked_comp parked_node parked_hold} $where
+  if {[dict get $values parked_pd] < 0.9 * $supply} {
+    error "$where: pd is not asserted before release"
+  }
+  if {abs([dict get $values parked_comp]) > 0.1 * $supply} {
+    error "$where: comp at [format %.3f [dict get $values parked_comp]] V before release"
+  }
+  set gap [expr {[dict get $values parked_node] - [dict get $values parked_hold]}]
+  if {abs($gap) > 1e-3} {
+    error "$where: node and hold [format %.2f [expr {1e3 * $gap}]] mV apart before release"
+  }
+}
+
 # code read from the output pins, which must sit near a rail
 proc figures::conversion {values} {
   variable lsb
@@ -85,6 +101,7 @@ proc figures::conversion {values} {
   if {$supply <= 0} {
     error "conversion: supply $supply V"
   }
+  parked $values $supply conversion
   set code 0
   set weight 1
   foreach bit $bits {
@@ -177,7 +194,8 @@ proc figures::settling {columns release bands} {
 }
 
 proc figures::wakeup {columns values} {
-  require $values {release} wakeup
+  require $values {release supply} wakeup
+  parked $values [dict get $values supply] wakeup
   set bands {
     ibn relative 0.01 ibp relative 0.01 up relative 0.01 down relative 0.01
     node about:vmid 0.01 hold about:vmid 0.01

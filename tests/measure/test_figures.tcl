@@ -67,6 +67,18 @@ test conversion-analog-no-capacitance {a missing integrating capacitance fails} 
   figures::conversion $values
 } -returnCodes error -match glob -result {*no value for integrating*}
 
+test conversion-not-parked {a run whose reset left comp high fails} -body {
+  set values [figures::read_scalars [case conversion_112.txt]]
+  dict set values parked_comp 1.19
+  figures::conversion $values
+} -returnCodes error -match glob -result {*comp at 1.190 V before release}
+
+test conversion-not-clamped {a run whose reset left node and hold apart fails} -body {
+  set values [figures::read_scalars [case conversion_112.txt]]
+  dict set values parked_hold 0.59
+  figures::conversion $values
+} -returnCodes error -match glob -result {*10.00 mV apart before release}
+
 test conversion-midlevel {a bit between the rails fails} -body {
   figures::conversion [figures::read_scalars [case conversion_midlevel.txt]]
 } -returnCodes error -match glob -result {*bit3 at 0.508*}
@@ -144,7 +156,7 @@ proc write_wakeup {folder current tau} {
   }
   close $channel
   set channel [open [file join $folder wakeup_$current.txt] w]
-  puts $channel "release = 2.0e-05\nsupply = 1.0"
+  puts $channel "release = 2.0e-05\nsupply = 1.0\nparked_pd = 1.0\nparked_comp = 0.0\nparked_node = 0.0\nparked_hold = 0.0"
   close $channel
 }
 
