@@ -1,32 +1,13 @@
 * necia conversion of a dc input current, whole circuit with the logic co-simulated
 .include $ROOT/spice/necia_core.spice
 .include $ROOT/benches/sources.inc
-
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-
-* bench sources
-vreturn sensor_return 0 {vdd/2}
-xsensor iin sensor_return bench_sensor current={iin}
-xreference vdda iref iref_en bench_reference
-xclock clk bench_clock
-
-* reset and sleep through 1 kohm with 5 ns edges
-* reset is pulsed after the start, because the co-simulated registers act on edges only
-vreset reset_source 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 2.3u 0 2.305u {vdd})
-rreset reset_source rst_n 1k
-vsleep sleep_source 0 0
-rsleep sleep_source sleep 1k
+.include $ROOT/benches/converter.inc
 
 * bench values read back
 vprobe_iin iin_value 0 {iin}
 
 * node capacitor, sensor and wiring, nominal, for the residue in lsb
 .csparam integrating_capacitance=10.6p
-
-xdut vdda vddd 0 iin iref iref_en clk rst_n sleep
-+ code0 code1 code2 code3 code4 code5 code6 valid ready necia_core
 
 .control
 set num_threads=1

@@ -275,6 +275,22 @@ proc figures::recovery {values} {
     wrong_decision [expr {[decision $values decided_second $supply recovery] != $expected}]]
 }
 
+# the msb trial weighs the input against zero, so comp must follow the input's sign
+proc figures::first_trial {values} {
+  variable lsb
+  require $values {comp supply input} first_trial
+  set supply [dict get $values supply]
+  if {$supply <= 0} {
+    error "first_trial: supply $supply V"
+  }
+  set input [dict get $values input]
+  if {abs($input) < $lsb} {
+    error "first_trial: an input within an lsb of zero has no sure decision"
+  }
+  set expected [expr {$input > 0}]
+  return [dict create wrong_decisions [expr {[decision $values comp $supply first_trial] != $expected}]]
+}
+
 proc figures::print {figures} {
   dict for {name value} $figures {
     puts "$name = [format %.6g $value]"
@@ -286,13 +302,14 @@ proc figures::main {arguments} {
     lappend arguments $::env(SIGNOFF_DIR)
   }
   if {[llength $arguments] != 2} {
-    error "usage: figures.tcl conversion|wakeup|sleep|recovery \[FOLDER\], the folder defaulting to SIGNOFF_DIR"
+    error "usage: figures.tcl conversion|first_trial|wakeup|sleep|recovery \[FOLDER\], the folder defaulting to SIGNOFF_DIR"
   }
   lassign $arguments kind folder
   switch -- $kind {
     conversion { print [conversion [read_scalars [file join $folder conversion.txt]]] }
     sleep { print [sleep [read_scalars [file join $folder sleep.txt]]] }
     wakeup { print [wakeups $folder] }
+    first_trial { print [first_trial [read_scalars [file join $folder first_trial.txt]]] }
     recovery { print [recovery [read_scalars [file join $folder recovery.txt]]] }
     default { error "unknown bench $kind" }
   }

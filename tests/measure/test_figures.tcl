@@ -196,6 +196,22 @@ test wave-good {a wave file is read by column} -body {
   dict get [figures::read_wave [case wave_good.wave]] a
 } -result {0.0 0.5 1.0}
 
+# first trial
+test first-trial-both-signs {comp high is right for a positive input and wrong for a negative one} -body {
+  list [dict get [figures::first_trial {comp 1.2 supply 1.2 input 1.5e-8}] wrong_decisions] \
+       [dict get [figures::first_trial {comp 1.2 supply 1.2 input -1.5e-8}] wrong_decisions] \
+       [dict get [figures::first_trial {comp 1e-6 supply 1.2 input -1.5e-8}] wrong_decisions] \
+       [dict get [figures::first_trial {comp 1e-6 supply 1.2 input 1.5e-8}] wrong_decisions]
+} -result {0 1 0 1}
+
+test first-trial-near-zero {an input within an lsb of zero fails} -body {
+  figures::first_trial {comp 1.2 supply 1.2 input 1e-10}
+} -returnCodes error -match glob -result {*no sure decision}
+
+test first-trial-missing {no comp fails} -body {
+  figures::first_trial {supply 1.2 input 1.5e-8}
+} -returnCodes error -match glob -result {*no value for comp*}
+
 # recovery after a full-scale residue
 proc recovery_case {} {
   return [figures::read_scalars [case recovery_above.txt]]
