@@ -1,52 +1,79 @@
-* necia_bias output currents and cascode gates, loaded by necia_dac
+* necia_bias output currents against the current that enters iref, loaded by necia_dac
+* The reference is the shared bench generator (100 nA and 1 Gohm, both from vdda). Each
+* current is read on a 0 V source at its pin. Other conditions: change the three .lib
+* sections, vdd and .temp (ss with wcs passives at 1.0 V 0 C, ff with bcs at 1.32 V 70 C, and
+* the crossings).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .temp 27
+.csparam vdd={vdd}
 .include ../../build/spice/necia_bias.spice
 .include ../../build/spice/necia_dac.spice
-.option method=gear reltol=1e-4
+.include ../sources.inc
+.option method=gear reltol=1e-4 abstol=1e-14
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 vdpm dpm 0 0
-iref vdda iref 100n
-rref iref 0 1G
-cref iref 0 1p
+venable iref_en 0 {vdd}
+
+* the shared generator, and the current that actually enters the pin
+xreference vdda iref_gen iref_en bench_reference
+viref iref_gen iref 0
 
 xbias vdda 0 iref pd pd_b ibn ibp vcasn vcasp necia_bias
 vibn ibn_dac ibn 0
 vibp ibp ibp_dac 0
 xdac vdda 0 ibn_dac ibp_dac vcasn vcasp dpm pd pd_b node dump necia_dac
 
-vnode node 0 {vdd/2}
-vdump dump dumpr 0
-rdump dumpr vmid 0.8Meg
-cdump dump 0 10p
-vmid vmid 0 {vdd/2}
+* node and dump held at vdda/2
+enode node 0 vdda 0 0.5
+edump dump 0 vdda 0 0.5
 
 .control
 set num_threads=1
-tran 1u 200u
-meas tran ibn_avg avg i(vibn) from=180u to=200u
-meas tran ibp_avg avg i(vibp) from=180u to=200u
-meas tran vcasn_v avg v(vcasn) from=180u to=200u
-meas tran vcasp_v avg v(vcasp) from=180u to=200u
-meas tran n_drain avg v(xdac.nrm) from=180u to=200u
-let p_vsd = v(vdda) - v(xdac.prm)
-meas tran p_drain avg p_vsd from=180u to=200u
-let ibn_na = ibn_avg*1e9
-let ibp_na = ibp_avg*1e9
-let ratio_pct = (ibn_avg/ibp_avg - 1)*100
-let dac_n_mirror_vds = n_drain
-let dac_p_mirror_vsd = p_drain
+* the supply is swept up to vdd so that each point starts from the last one
+dc vdda 0.3 $&vdd 0.01
+let k = length(v(vdda)) - 1
+let iref_na = i(viref)[k]*1e9
+let ibn_na = i(vibn)[k]*1e9
+let ibp_na = i(vibp)[k]*1e9
+let ibn_err_pct = (ibn_na/iref_na - 1)*100
+let ibp_err_pct = (ibp_na/iref_na - 1)*100
+let ratio_pct = (ibn_na/ibp_na - 1)*100
+let iref_headroom_v = v(vdda)[k] - v(iref)[k]
+* the generator's 1 Gohm adds (vdda - v(iref))/1 Gohm to its 100 nA; reported, not trimmed
+let gen_gain_err_pct = (iref_headroom_v/1e9)/100e-9*100
+let ngate_v = v(xbias.ngate)[k]
+let vbp_v = v(xbias.vbp)[k]
+let vcasn_v = v(vcasn)[k]
+let vcasp_v = v(vcasp)[k]
+let ibn_v = v(ibn)[k]
+let ibp_v = v(ibp)[k]
+* stack drains of the outputs against the reference diode's
+let n2_drain_mv = (v(xbias.nn2_d)[k] - ngate_v)*1000
+let n3_drain_mv = (v(xbias.nn3_d)[k] - ngate_v)*1000
+let dac_n_mirror_vds = v(xdac.nrm)[k]
+let dac_p_mirror_vsd = v(vdda)[k] - v(xdac.prm)[k]
+echo iref_na = $&iref_na
 echo ibn_na = $&ibn_na
 echo ibp_na = $&ibp_na
+echo ibn_err_pct = $&ibn_err_pct
+echo ibp_err_pct = $&ibp_err_pct
 echo ratio_pct = $&ratio_pct
+echo iref_headroom_v = $&iref_headroom_v
+echo gen_gain_err_pct = $&gen_gain_err_pct
+echo ngate_v = $&ngate_v
+echo vbp_v = $&vbp_v
 echo vcasn_v = $&vcasn_v
 echo vcasp_v = $&vcasp_v
+echo ibn_v = $&ibn_v
+echo ibp_v = $&ibp_v
+echo n2_drain_mv = $&n2_drain_mv
+echo n3_drain_mv = $&n3_drain_mv
 echo dac_n_mirror_vds = $&dac_n_mirror_vds
 echo dac_p_mirror_vsd = $&dac_p_mirror_vsd
 .endc

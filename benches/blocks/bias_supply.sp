@@ -1,4 +1,6 @@
 * necia_bias and necia_dac supply current, operating and powered down
+* The reference is the shared bench generator on its own supply, enabled by iref_en, which
+* falls with pd. Other conditions: change the three .lib sections, vdd and .temp.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -6,6 +8,7 @@
 .temp 27
 .include ../../build/spice/necia_bias.spice
 .include ../../build/spice/necia_dac.spice
+.include ../sources.inc
 .option method=gear reltol=1e-4
 
 * separate supplies so each block's current can be read
@@ -21,10 +24,9 @@ rpdb pd_b_drive pd_b 1k
 vdpm dpm_drive 0 0
 rdpm dpm_drive dpm 1k
 
-* reference generator follows iref_en, which falls with pd
-iref vdda_ref iref pwl(0 100n 200u 100n 201u 0)
-rref iref 0 1G
-cref iref 0 1p
+* the shared generator follows iref_en, which falls with pd
+benable iref_en 0 v={vdd}-v(pd_drive)
+xreference vdda_ref iref iref_en bench_reference
 
 xbias vdda_bias 0 iref pd pd_b ibn ibp vcasn vcasp necia_bias
 xdac vdda_dac 0 ibn ibp vcasn vcasp dpm pd pd_b node dump necia_dac
@@ -41,17 +43,24 @@ set num_threads=1
 tran 0.2u 500u
 meas tran bias_on avg i(vbias) from=150u to=200u
 meas tran dac_on avg i(vdac) from=150u to=200u
+meas tran ref_on avg i(vref) from=150u to=200u
 meas tran bias_off avg i(vbias) from=450u to=500u
 meas tran dac_off avg i(vdac) from=450u to=500u
+meas tran ref_off avg i(vref) from=450u to=500u
 let iavdd_bias_na = -bias_on*1e9
 let iavdd_dac_na = -dac_on*1e9
 let iavdd_total_na = -(bias_on + dac_on)*1e9
+let iref_na = -ref_on*1e9
 let ipd_bias_na = -bias_off*1e9
 let ipd_dac_na = -dac_off*1e9
+* in power-down the generator's 1 Gohm still runs from vdda into iref, parked at vss
+let ipd_ref_na = -ref_off*1e9
 echo iavdd_bias_na = $&iavdd_bias_na
 echo iavdd_dac_na = $&iavdd_dac_na
 echo iavdd_total_na = $&iavdd_total_na
+echo iref_na = $&iref_na
 echo ipd_bias_na = $&ipd_bias_na
 echo ipd_dac_na = $&ipd_dac_na
+echo ipd_ref_na = $&ipd_ref_na
 .endc
 .end

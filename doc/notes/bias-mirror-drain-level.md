@@ -11,3 +11,5 @@ N1 is now a cascoded diode. A cascode (MN1_C1, MN1_C2) sits between the iref pin
 Note that iref now sits one cascode above ngate (0.69 V at tt, 0.83 V at ss_cold, 0.53 V at ff_hot) and that the generator's 1 GΩ takes more current from the pin (see `bias-reference-current-loss.md`).
 
 A separate cascode gate generator fed from vbp was tried first. It has a stable zero-current state, because vbp needs N3 to conduct and N3's cascode needs the generator, and ss_cold settled there. Any start-up device placed between vbp and vcasb conducted tens of nA at ff_hot, so the cascoded diode was kept.
+
+The cascoded diode put iref 0.17 V from vdda at ss 1.0 V 0 C. It was replaced by one low-threshold cascode, and each output has its own cut (`bias-iref-headroom.md`, `bias-input-design.md`).

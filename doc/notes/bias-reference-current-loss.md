@@ -21,3 +21,5 @@ The remaining loss is returned by width ratios. The segments of N2 and N3 are 5.
 | ff_hot | 19.956 | 19.962 |
 
 Figures are from `benches/blocks/dac_current.sp` with node and dump at vdda/2.
+
+The width trims were removed later. The currents now follow from unit ratios, with gate tunnelling counted (`bias-gate-tunnelling.md`).
