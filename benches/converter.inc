@@ -7,7 +7,8 @@ vddd vddd 0 {vdd}
 vreturn sensor_return 0 {vdd/2}
 xsensor iin sensor_return bench_sensor current={iin}
 xreference vdda iref iref_en bench_reference
-xclock clk bench_clock
+xclock clk bench_clock edge={clock_edge}
+.param clock_edge=5n
 
 * reset and sleep through 1 kohm with 5 ns edges
 * reset is pulsed after the start, because the co-simulated registers act on edges only

@@ -18,7 +18,7 @@ cref vdda iref 1p
 .ends bench_reference
 
 * 1 MHz clock with 5 ns edges through 1 kohm, first rising edge at 0.5 us
-.subckt bench_clock clk
-vclock clock_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+.subckt bench_clock clk edge=5n
+vclock clock_source 0 pulse(0 {vdd} 0.5u {edge} {edge} {0.5u-edge} 1u)
 rclock clock_source clk 1k
 .ends bench_clock

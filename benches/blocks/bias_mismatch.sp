@@ -1,18 +1,6 @@
-* necia_bias mismatch estimate of ibn against ibp, from simulated sensitivities and the kit
-* Pelgrom figures (the same figures as benches/blocks/dac_mismatch.sp)
-* Replicas of an nmos output (stack, top device, cascode) and of a pmos output (stack, top
-* device) are biased from the live gates and drains; each series source steps one gate by 1 mV.
-* ibn/ibp = (N2/N3)(P1/P2), so N2, N3, P1 and P2 each count once; N1 is common to both.
-* Other conditions: change the three .lib sections, vdd and .temp.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
+* necia_bias mismatch estimate of ibn against ibp from simulated sensitivities and the kit pelgrom figures
 .csparam vdd={vdd}
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
-.include ../sources.inc
+.include $ROOT/benches/sources.inc
 .option method=gear reltol=1e-4 abstol=1e-14
 
 vdda vdda 0 {vdd}

@@ -1,17 +1,6 @@
 * necia_bias output currents against the current that enters iref, loaded by necia_dac
-* The reference is the shared bench generator (100 nA and 1 Gohm, both from vdda). Each
-* current is read on a 0 V source at its pin. Other conditions: change the three .lib
-* sections, vdd and .temp (ss with wcs passives at 1.0 V 0 C, ff with bcs at 1.32 V 70 C, and
-* the crossings).
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
 .csparam vdd={vdd}
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
-.include ../sources.inc
+.include $ROOT/benches/sources.inc
 .option method=gear reltol=1e-4 abstol=1e-14
 
 vdda vdda 0 {vdd}

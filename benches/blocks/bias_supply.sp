@@ -1,14 +1,5 @@
 * necia_bias and necia_dac supply current, operating and powered down
-* The reference is the shared bench generator on its own supply, enabled by iref_en, which
-* falls with pd. Other conditions: change the three .lib sections, vdd and .temp.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
-.include ../sources.inc
+.include $ROOT/benches/sources.inc
 .option method=gear reltol=1e-4
 
 * separate supplies so each block's current can be read

@@ -1,17 +1,6 @@
 * necia_bias start-up from power-down release, loaded by necia_dac
-* pd and pd_b come from the kit buffers as the logic drives them, and the shared generator is
-* enabled with the release, as iref_en is. Prints the time from release until ibn, ibp, the dac
-* up current and the current entering iref stay within 1 % of their final values.
-* Other conditions: change the three .lib sections, vdd and .temp.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
-.include ../sources.inc
+.include $ROOT/benches/sources.inc
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}

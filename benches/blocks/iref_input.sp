@@ -1,17 +1,6 @@
-* necia_bias input: iref fed once from a pmos mirror of kit devices and once from the shared
-* bench generator, each copy loaded by its own necia_dac
-* Prints the iref pin's headroom to vdda and the dac up and down currents in both cases, each
-* also per nA that enters iref. Up is the source on node (dpm low), down the sink on dump.
-* Other conditions: change the three .lib sections, vdd and .temp.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
+* necia_bias input fed from a pmos mirror of kit devices and from the shared bench generator
 .csparam vdd={vdd}
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
-.include ../sources.inc
+.include $ROOT/benches/sources.inc
 .option method=gear reltol=1e-4 abstol=1e-14
 
 vdda vdda 0 {vdd}
