@@ -40,11 +40,11 @@ proc pin {layer x y name} {
 set order {d r r r r r o o r r r r r d}
 set rows [llength $order]
 
-# pmos source mirror: each half unit a stack of two 2 x 10 um segments and a 0.5 x 1 um cascode
+# pmos source mirror: each half unit a stack of two 2 x 10 um segments and a 0.25 x 1 um cascode
 set ppitch 3.1
 set pseg 11.3
 set pcasc [expr {2 * $pseg}]
-set pright [expr {$pcasc + 2.3}]
+set pright [expr {$pcasc + 2.76}]
 set ptop [expr {($rows - 1) * $ppitch + 2.74}]
 set prefs {}
 set pouts {}
@@ -53,11 +53,11 @@ for {set i 0} {$i < $rows} {incr i} {
     set kind [lindex $order $i]
     device mp${i}_1 pmos 2 10 0 $y
     device mp${i}_2 pmos 2 10 $pseg $y
-    device mp${i}_c pmos 0.5 1 $pcasc [expr {$y + 0.75}]
+    device mp${i}_c pmos 0.25 1 $pcasc [expr {$y + 0.875}]
 
     # series joints and the mirror gate
     rect metal1 10.71 [expr {$y + 0.44}] [expr {$pseg + 0.59}] [expr {$y + 2.20}]
-    rect metal1 [expr {$pseg + 10.71}] [expr {$y + 1.19}] [expr {$pcasc + 0.59}] [expr {$y + 1.55}]
+    rect metal1 [expr {$pseg + 10.71}] [expr {$y + 1.29}] [expr {$pcasc + 0.59}] [expr {$y + 1.45}]
     rect metal1 10.63 [expr {$y + 2.51}] [expr {$pseg + 0.67}] [expr {$y + 2.67}]
 
     # source to the vdda bar
@@ -65,19 +65,20 @@ for {set i 0} {$i < $rows} {incr i} {
 
     if {$kind eq "d"} {
         # dummy: every terminal on vdda
-        rect metal1 0.33 [expr {$y + 1.19}] [expr {$pcasc + 1.97}] [expr {$y + 1.55}]
-        rect metal1 5.5 [expr {$y + 1.19}] 5.8 [expr {$y + 2.67}]
-        rect metal1 [expr {$pseg + 5.5}] [expr {$y + 1.19}] [expr {$pseg + 5.8}] [expr {$y + 2.67}]
-        rect metal1 [expr {$pcasc + 1.0}] [expr {$y + 1.19}] [expr {$pcasc + 1.3}] [expr {$y + 1.92}]
+        rect metal1 0.33 [expr {$y + 1.29}] [expr {$pcasc + 2.03}] [expr {$y + 1.45}]
+        rect metal1 5.5 [expr {$y + 1.29}] 5.8 [expr {$y + 2.67}]
+        rect metal1 [expr {$pseg + 5.5}] [expr {$y + 1.29}] [expr {$pseg + 5.8}] [expr {$y + 2.67}]
+        rect metal1 [expr {$pcasc + 1.0}] [expr {$y + 1.29}] [expr {$pcasc + 1.3}] [expr {$y + 1.795}]
         continue
     }
     via [expr {$pseg + 5.65}] [expr {$y + 2.59}]
-    via [expr {$pcasc + 1.15}] [expr {$y + 1.84}]
+    via [expr {$pcasc + 1.18}] [expr {$y + 1.715}]
     if {$kind eq "r"} {
-        rect via1 [expr {$pcasc + 1.71}] [expr {$y + 1.19}] [expr {$pcasc + 1.97}] [expr {$y + 1.55}]
+        rect metal1 [expr {$pcasc + 1.77}] [expr {$y + 1.29}] [expr {$pcasc + 2.65}] [expr {$y + 1.45}]
+        via [expr {$pcasc + 2.505}] [expr {$y + 1.37}]
         lappend prefs $y
     } else {
-        rect metal1 [expr {$pcasc + 1.71}] [expr {$y + 1.19}] [expr {$pright + 1.4}] [expr {$y + 1.55}]
+        rect metal1 [expr {$pcasc + 1.77}] [expr {$y + 1.29}] [expr {$pright + 0.91}] [expr {$y + 1.45}]
         lappend pouts $y
     }
 }
@@ -99,8 +100,8 @@ tap nsc nsd [expr {$pright + 0.2}] $gap_high [expr {$pright + 0.5}] [expr {$ptop
 set first [expr {$ppitch + 0.3}]
 set last [expr {($rows - 2) * $ppitch + 2.4}]
 set ibn_gate [expr {$pseg + 5.65}]
-set ibn_drain [expr {$pcasc + 1.84}]
-set vcasp_x [expr {$pcasc + 1.15}]
+set ibn_drain [expr {$pcasc + 2.505}]
+set vcasp_x [expr {$pcasc + 1.18}]
 rect metal2 [expr {$ibn_gate - 0.15}] $first [expr {$ibn_gate + 0.15}] [expr {$ptop + 2.0}]
 rect metal2 [expr {$ibn_drain - 0.15}] $first [expr {$ibn_drain + 0.15}] [expr {$ptop + 2.0}]
 rect metal2 [expr {$ibn_gate - 0.15}] [expr {$ptop + 1.7}] [expr {$ibn_drain + 0.15}] [expr {$ptop + 2.0}]
@@ -122,7 +123,7 @@ rect metal1 [expr {$kx + 0.70}] [expr {$ky + 0.685}] [expr {$kx + 1.66}] [expr {
 
 # switches, node and dump beside the output cascodes
 set center [expr {$ptop / 2.0}]
-set sx [expr {$pright + 2.3}]
+set sx [expr {$pright + 1.25}]
 set tx [expr {$sx + 2.6}]
 set top [expr {$center + 0.9}]
 set bottom [expr {$center - 1.6}]
@@ -131,12 +132,11 @@ device mnsn nmos 0.15 0.13 $tx $top topc 0 botc 1
 device mnsd nmos 0.15 0.5 $sx $bottom topc 1 botc 0
 device mpsd pmos 0.15 0.5 $tx $bottom topc 1 botc 0
 
-# psw from the pmos output cascodes
-set psw_x [expr {$pright + 1.1}]
-rect metal1 $psw_x [expr {[lindex $pouts 0] + 1.19}] [expr {$psw_x + 0.3}] [expr {[lindex $pouts 1] + 1.55}]
+# psw from the pmos output cascodes, at minimum width to keep the switched drain small
+set psw_x [expr {$pright + 0.75}]
+rect metal1 $psw_x [expr {[lindex $pouts 0] + 1.29}] [expr {$psw_x + 0.16}] [expr {[lindex $pouts 1] + 1.45}]
 rect metal1 $psw_x [expr {$top + 0.44}] [expr {$sx + 0.59}] [expr {$top + 0.60}]
 rect metal1 $psw_x [expr {$bottom + 0.175}] [expr {$sx + 0.28}] [expr {$bottom + 0.335}]
-rect metal1 $psw_x [expr {$bottom + 0.175}] [expr {$psw_x + 0.3}] [expr {$top + 0.60}]
 
 # node between the two node switches, leaving upward
 rect metal1 [expr {$sx + 0.90}] [expr {$top + 0.44}] [expr {$tx + 0.28}] [expr {$top + 0.60}]
@@ -153,20 +153,19 @@ rect metal1 [expr {$tx + 0.33}] [expr {$dump_y + 0.3}] [expr {$tx + 0.59}] [expr
 rect nwell [expr {$tx - 0.2}] [expr {$dump_y - 0.35}] [expr {$tx + 1.86}] [expr {$bottom + 0.92}]
 rect nwell $pwell_right [expr {$top - 0.2}] [expr {$sx + 1.49}] [expr {$top + 0.98}]
 
-# dpm between the rows, leaving downward
+# dpm between the rows, leaving downward between the dump switches and away from psw and nsw
 set dpm_y [expr {$center - 0.45}]
-rect metal1 [expr {$sx + 0.39}] $dpm_y [expr {$tx + 1.16}] [expr {$dpm_y + 0.25}]
+rect metal1 [expr {$sx + 0.59}] $dpm_y [expr {$tx + 0.90}] [expr {$dpm_y + 0.25}]
 rect metal1 [expr {$sx + 0.615}] [expr {$dpm_y + 0.25}] [expr {$sx + 0.875}] [expr {$top + 0.23}]
 rect metal1 [expr {$tx + 0.305}] [expr {$dpm_y + 0.25}] [expr {$tx + 0.565}] [expr {$top + 0.23}]
-rect metal1 [expr {$sx + 0.39}] [expr {$bottom + 0.64}] [expr {$sx + 0.85}] $dpm_y
-rect metal1 [expr {$tx + 0.70}] [expr {$bottom + 0.845}] [expr {$tx + 1.16}] $dpm_y
-set dpm_x [expr {$sx - 0.35}]
-rect metal1 [expr {$dpm_x - 0.145}] $dpm_y [expr {$sx + 0.39}] [expr {$dpm_y + 0.25}]
+rect metal1 [expr {$sx + 0.59}] [expr {$bottom + 0.64}] [expr {$sx + 0.85}] $dpm_y
+rect metal1 [expr {$tx + 0.70}] [expr {$bottom + 0.845}] [expr {$tx + 0.90}] $dpm_y
+set dpm_x [expr {($sx + $tx + 1.6) / 2.0}]
 via $dpm_x [expr {$dpm_y + 0.125}]
 rect metal2 [expr {$dpm_x - 0.15}] -3.0 [expr {$dpm_x + 0.15}] [expr {$dpm_y + 0.27}]
 
 # nmos sink mirror: each half unit a stack of eight 0.4 x 10 um segments and a 0.25 x 5 um cascode
-set nx [expr {$tx + 3.0}]
+set nx [expr {$tx + 2.6}]
 set npitch 1.4
 set nseg 10.98
 set ny [expr {$center - (($rows - 1) * $npitch + 1.14) / 2.0}]
@@ -207,16 +206,16 @@ for {set i 0} {$i < $rows} {incr i} {
         rect metal1 [expr {$nx - 0.65}] [expr {$y + 0.49}] [expr {$nx + 0.28}] [expr {$y + 0.65}]
         via [expr {$nx - 0.505}] [expr {$y + 0.57}]
     } else {
-        rect metal1 [expr {$nx - 1.2}] [expr {$y + 0.49}] [expr {$nx + 0.28}] [expr {$y + 0.65}]
+        rect metal1 [expr {$nx - 0.9}] [expr {$y + 0.49}] [expr {$nx + 0.28}] [expr {$y + 0.65}]
         lappend nouts $y
     }
 }
 
 # nsw from the nmos output cascodes
-set nsw_x [expr {$nx - 1.2}]
-rect metal1 $nsw_x [expr {$bottom + 0.38}] [expr {$nsw_x + 0.3}] [expr {$top + 0.60}]
-rect metal1 [expr {$tx + 0.59}] [expr {$top + 0.44}] [expr {$nsw_x + 0.3}] [expr {$top + 0.60}]
-rect metal1 [expr {$tx + 1.27}] [expr {$bottom + 0.38}] [expr {$nsw_x + 0.3}] [expr {$bottom + 0.54}]
+set nsw_x [expr {$nx - 0.9}]
+rect metal1 $nsw_x [expr {$bottom + 0.38}] [expr {$nsw_x + 0.16}] [expr {$top + 0.60}]
+rect metal1 [expr {$tx + 0.59}] [expr {$top + 0.44}] [expr {$nsw_x + 0.16}] [expr {$top + 0.60}]
+rect metal1 [expr {$tx + 1.27}] [expr {$bottom + 0.38}] [expr {$nsw_x + 0.16}] [expr {$bottom + 0.54}]
 
 # nmos gate bars: ibp on the mirror gates and the reference drains, vcasn on the cascodes
 set ntop [expr {$ny + ($rows - 1) * $npitch + 1.14}]

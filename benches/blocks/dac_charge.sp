@@ -1,19 +1,12 @@
 * necia_dac charge per transition with node offset from dump
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
+.include $ROOT/benches/sources.inc
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
-iref vdda iref 100n
-rref iref 0 1G
-cref iref 0 1p
+venable enable 0 {vdd}
+xreference vdda iref enable bench_reference
 
 * dpm from a vddd buffer: rises at 44 us, falls at 48 us
 vdpm dpm_drive 0 pulse(0 {vdd} 44u 1n 1n 4u 8u)
