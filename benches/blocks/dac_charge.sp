@@ -1,5 +1,6 @@
 * necia_dac charge per transition with node offset from dump
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/spice/necia_bias.spice
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}

@@ -1,5 +1,6 @@
 * necia_dac currents against the reference currents that enter it, and against node voltage
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/spice/necia_bias.spice
 .csparam vdd={vdd}
 
 vdda vdda 0 {vdd}

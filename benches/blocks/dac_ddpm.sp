@@ -1,22 +1,16 @@
 * necia_dac net node current under the ddpm sequence of a code
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/spice/necia_bias.spice
 .csparam vdd={vdd}
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
-.include sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * the tighter abstol and chgtol avoid a timestep failure on ibp at ss_cold
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
-iref vdda iref 100n
-rref iref 0 1G
-cref iref 0 1p
+venable enable 0 {vdd}
+xreference vdda iref enable bench_reference
 
 * dpm through a vddd buffer, its pwl rewritten for each code
 vdpm dpm_in 0 pwl(0 0 1u 0)

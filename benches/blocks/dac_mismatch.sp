@@ -1,21 +1,15 @@
 * up/down current mismatch estimate from simulated gm/id and the kit Pelgrom figures
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/spice/necia_bias.spice
 .csparam vdd={vdd}
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 vdpm dpm 0 0
-iref vdda iref 100n
-rref iref 0 1G
-cref iref 0 1p
+venable enable 0 {vdd}
+xreference vdda iref enable bench_reference
 xbias vdda 0 iref pd pd_b ibn ibp vcasn vcasp necia_bias
 xdac vdda 0 ibn ibp vcasn vcasp dpm pd pd_b node dump necia_dac
 vnode node 0 {vdd/2}
@@ -32,18 +26,15 @@ vng ngp ng 0
 enc nc 0 vcasn 0 1
 vnc ncp nc 0
 vnd nd 0 {vdd/2}
-xn1 n1 ngp 0 0 sg13_lv_nmos w=0.5u l=10u
-xn2 n2 ngp n1 0 sg13_lv_nmos w=0.5u l=10u
-xn3 n3 ngp n2 0 sg13_lv_nmos w=0.5u l=10u
-xn4 n4 ngp n3 0 sg13_lv_nmos w=0.5u l=10u
-xn5 n5 ngp n4 0 sg13_lv_nmos w=0.5u l=10u
-xn6 n6 ngp n5 0 sg13_lv_nmos w=0.5u l=10u
-xn7 n7 ngp n6 0 sg13_lv_nmos w=0.5u l=10u
-xn8 n8 ngp n7 0 sg13_lv_nmos w=0.5u l=10u
-xn9 n9 ngp n8 0 sg13_lv_nmos w=0.5u l=10u
-xn10 n10 ngp n9 0 sg13_lv_nmos w=0.5u l=10u
-xnc1 nc1 ncp n10 0 sg13_lv_nmos w=0.5u l=10u
-xnc2 nd ncp nc1 0 sg13_lv_nmos w=0.5u l=10u
+xn1 n1 ngp 0 0 sg13_lv_nmos w=0.4u l=10u
+xn2 n2 ngp n1 0 sg13_lv_nmos w=0.4u l=10u
+xn3 n3 ngp n2 0 sg13_lv_nmos w=0.4u l=10u
+xn4 n4 ngp n3 0 sg13_lv_nmos w=0.4u l=10u
+xn5 n5 ngp n4 0 sg13_lv_nmos w=0.4u l=10u
+xn6 n6 ngp n5 0 sg13_lv_nmos w=0.4u l=10u
+xn7 n7 ngp n6 0 sg13_lv_nmos w=0.4u l=10u
+xn8 n8 ngp n7 0 sg13_lv_nmos w=0.4u l=10u
+xnc nd ncp n8 0 sg13_lv_nmos w=0.25u l=5u
 
 * dac pmos half unit and cascode
 epg pg 0 ibn 0 1
@@ -53,7 +44,7 @@ vpc pcp pc 0
 vpdr pdr 0 {vdd/2}
 xp1 p1 pgp vdda vdda sg13_lv_pmos w=2u l=10u
 xp2 p2 pgp p1 vdda sg13_lv_pmos w=2u l=10u
-xpc pdr pcp p2 vdda sg13_lv_pmos w=1u l=1u
+xpc pdr pcp p2 vdda sg13_lv_pmos w=0.25u l=1u
 
 * bias nmos output stack
 ebg bg 0 xbias.ngate 0 1
@@ -117,8 +108,9 @@ set bias_p_top = "$&slope"
 * kit Pelgrom figures in V um, gate areas in um2
 let an = 3.9m
 let ap = 2.2m
-let dac_n = $dac_n_mirror^2*an^2/50*(1/2 + 1/10) + $dac_n_cascode^2*an^2/10*(1 + 1/5)
-let dac_p = $dac_p_mirror^2*ap^2/40*(1/2 + 1/10) + $dac_p_cascode^2*ap^2/1*(1 + 1/5)
+* two output and ten reference half units, each with its own cascode
+let dac_n = ($dac_n_mirror^2*an^2/32 + $dac_n_cascode^2*an^2/1.25)*(1/2 + 1/10)
+let dac_p = ($dac_p_mirror^2*ap^2/40 + $dac_p_cascode^2*ap^2/0.25)*(1/2 + 1/10)
 let bias_n = 2*($bias_n_stack^2*an^2/300 + $bias_n_top^2*an^2/16 + $bias_n_cut^2*an^2/0.13)
 let bias_p = 2*($bias_p_stack^2*ap^2/120 + $bias_p_top^2*ap^2/8)
 let gm_id_dac_n = $dac_n_mirror

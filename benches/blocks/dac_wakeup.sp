@@ -1,25 +1,19 @@
 * necia_dac currents after power-down release
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.temp 27
-.include ../../build/spice/necia_bias.spice
-.include ../../build/spice/necia_dac.spice
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/spice/necia_bias.spice
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
 
-* pd released at 20 us; the reference restarts with it
+* pd released at 20 us; the reference restarts with it through its enable
 vpd pd_drive 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
 rpd pd_drive pd 1k
 vpdb pd_b_drive 0 pwl(0 0 20u 0 20.002u {vdd})
 rpdb pd_b_drive pd_b 1k
 vdpm dpm_drive 0 0
 rdpm dpm_drive dpm 1k
-iref vdda iref pwl(0 0 20u 0 21u 100n)
-rref iref 0 1G
-cref iref 0 1p
+venable enable 0 pwl(0 0 20u 0 20.002u {vdd})
+xreference vdda iref enable bench_reference
 
 xbias vdda 0 iref pd pd_b ibn ibp vcasn vcasp necia_bias
 xdac vdda 0 ibn ibp vcasn vcasp dpm pd pd_b node dump necia_dac
