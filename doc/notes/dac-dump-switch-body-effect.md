@@ -6,4 +6,4 @@ With the sink steered to dump (dpm = 0), the sink carried only 9.9 nA at ss_cold
 
 ## Fix
 
-MPSD now has its own n-well tied to dump, so it has no body effect, and it passes 20 nA at ss_cold with margin (down_dump_na in `benches/blocks/dac_current.sp`). The layout must draw this switch in a separate n-well contacted to dump. The well's capacitance to the substrate loads dump, which is decoupled by 10 pF and is not switched, so it does not add to the charge per transition. The source-side dump switch (MNSD, NMOS with its body on vss) conducts at ss_cold as drawn, because the NMOS threshold at 0.5 um is lower.
+MPSD now has its own n-well tied to dump, so it has no body effect, and it passes 20 nA at ss_cold with margin (down_dump_na in `benches/blocks/dac_current.sp`). The layout draws this switch in a separate n-well with its own tie to dump. The well's capacitance to the substrate loads dump, which is decoupled by 10 pF and is not switched, so it does not add to the charge per transition. The source-side dump switch (MNSD, NMOS with its body on vss) conducts at ss_cold as drawn, because the NMOS threshold at 0.5 um is lower.

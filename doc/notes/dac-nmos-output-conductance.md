@@ -10,4 +10,4 @@ The half units are 0.5 um by 100 um (ten 10 um segments), which lifts the mirror
 
 The sink now drifts by 0.20 % to 0.21 % over the node range and reads within 0.25 % of a fifth of ibp at every corner. Note that the result at ff_hot depends strongly on the half-unit length. Twelve segments read 0.3 % low there, because of the starved reference cascode and the gate tunneling of the larger gate area, and eight segments read 0.7 % high.
 
-Kit devices are limited to 10 um in length by the PCells (`nmos_maxL` in `sg13g2_tech_mod.json`) and the models are characterized to 10 um, so long devices stay as series segments. The ten reference halves share their segment nodes and are written as one stack with m=10, the output halves with m=2 and the five reference cascodes with m=5. The layout must strap the corresponding segment nodes of the halves to match.
+Kit devices are limited to 10 um in length by the PCells (`nmos_maxL` in `sg13g2_tech_mod.json`) and the models are characterized to 10 um, so long devices stay as series segments. The half units were later redrawn as separate stacks of eight 0.4 um by 10 um segments, each with its own 0.25 um by 5 um cascode (`dac-reference-cascode-headroom.md`), because a layout of separate stacks cannot match a schematic whose halves share their segment nodes.
