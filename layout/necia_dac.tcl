@@ -36,11 +36,11 @@ proc pin {layer x y name} {
     port make
 }
 
-# row order of both mirrors: dummy, five reference halves, two output halves, five reference halves, dummy
+# row order of both mirrors, bottom to top: dummy, five reference halves, two output halves, five reference halves, dummy
 set order {d r r r r r o o r r r r r d}
 set rows [llength $order]
 
-# pmos source mirror: each half unit a stack of two 2 x 10 um segments and a 0.25 x 1 um cascode
+# pmos source mirror, each half unit two 2 x 10 um segments and a 0.25 x 1 um cascode
 set ppitch 3.1
 set pseg 11.3
 set pcasc [expr {2 * $pseg}]
@@ -64,7 +64,7 @@ for {set i 0} {$i < $rows} {incr i} {
     rect metal1 -0.8 [expr {$y + 0.44}] 0.59 [expr {$y + 2.30}]
 
     if {$kind eq "d"} {
-        # dummy: every terminal on vdda
+        # dummy with every terminal on vdda
         rect metal1 0.33 [expr {$y + 1.29}] [expr {$pcasc + 2.03}] [expr {$y + 1.45}]
         rect metal1 5.5 [expr {$y + 1.29}] 5.8 [expr {$y + 2.67}]
         rect metal1 [expr {$pseg + 5.5}] [expr {$y + 1.29}] [expr {$pseg + 5.8}] [expr {$y + 2.67}]
@@ -83,7 +83,9 @@ for {set i 0} {$i < $rows} {incr i} {
     }
 }
 
-# pmos well with its taps on vdda; the right column leaves a gap for psw
+# pmos well and its vdda taps, the right column broken where psw leaves
+# Well ties are nsc rather than ntapc, because Magic writes nBuLay under any well that holds an
+# ntap, and the switch wells then extract as vertical pnp devices.
 set pwell_right [expr {$pright + 0.9}]
 rect nwell -2.3 -1.6 $pwell_right [expr {$ptop + 4.2}]
 rect metal1 -0.8 -1.2 -0.3 [expr {$ptop + 1.0}]
@@ -96,7 +98,7 @@ set gap_high [expr {7 * $ppitch + 1.8}]
 tap nsc nsd [expr {$pright + 0.2}] -0.9 [expr {$pright + 0.5}] $gap_low
 tap nsc nsd [expr {$pright + 0.2}] $gap_high [expr {$pright + 0.5}] [expr {$ptop + 0.4}]
 
-# pmos gate bars: ibn on the mirror gates and the reference drains, vcasp on the cascodes
+# ibn bars on the mirror gates and the reference drains, vcasp bar on the cascodes
 set first [expr {$ppitch + 0.3}]
 set last [expr {($rows - 2) * $ppitch + 2.4}]
 set ibn_gate [expr {$pseg + 5.65}]
@@ -164,7 +166,7 @@ set dpm_x [expr {($sx + $tx + 1.6) / 2.0}]
 via $dpm_x [expr {$dpm_y + 0.125}]
 rect metal2 [expr {$dpm_x - 0.15}] -3.0 [expr {$dpm_x + 0.15}] [expr {$dpm_y + 0.27}]
 
-# nmos sink mirror: each half unit a stack of eight 0.4 x 10 um segments and a 0.25 x 5 um cascode
+# nmos sink mirror, each half unit eight 0.4 x 10 um segments and a 0.25 x 5 um cascode
 set nx [expr {$tx + 2.6}]
 set npitch 1.4
 set nseg 10.98
@@ -190,7 +192,7 @@ for {set i 0} {$i < $rows} {incr i} {
     rect metal1 [expr {$nright - 0.28}] [expr {$y + 0.44}] [expr {$nright + 0.8}] [expr {$y + 0.70}]
 
     if {$kind eq "d"} {
-        # dummy: every terminal on vss
+        # dummy with every terminal on vss
         rect metal1 [expr {$nx + 0.02}] [expr {$y + 0.49}] [expr {$nx + 5.72}] [expr {$y + 0.65}]
         rect metal1 [expr {$nfirst + 0.02}] [expr {$y + 0.44}] $nright [expr {$y + 0.70}]
         rect metal1 [expr {$nx + 2.72}] [expr {$y + 0.49}] [expr {$nx + 3.02}] [expr {$y + 0.995}]
@@ -217,7 +219,7 @@ rect metal1 $nsw_x [expr {$bottom + 0.38}] [expr {$nsw_x + 0.16}] [expr {$top + 
 rect metal1 [expr {$tx + 0.59}] [expr {$top + 0.44}] [expr {$nsw_x + 0.16}] [expr {$top + 0.60}]
 rect metal1 [expr {$tx + 1.27}] [expr {$bottom + 0.38}] [expr {$nsw_x + 0.16}] [expr {$bottom + 0.54}]
 
-# nmos gate bars: ibp on the mirror gates and the reference drains, vcasn on the cascodes
+# ibp bars on the mirror gates and the reference drains, vcasn bar on the cascodes
 set ntop [expr {$ny + ($rows - 1) * $npitch + 1.14}]
 set nfirst_y [expr {$ny + $npitch + 0.4}]
 set nlast_y [expr {$ny + ($rows - 2) * $npitch + 1.14}]
