@@ -4,13 +4,48 @@ K {}
 V {}
 S {}
 E {}
-T {node capacitor} -40 -200 0 0 0.3 0.3 {}
-T {hold capacitor, twice the on-chip node
 to equal node, sensor and wiring} 160 -200 0 0 0.3 0.3 {}
+T {node capacitor, four units of 28.8 um, since magic draws one cap_cmim at most 30 um a side} -40 -360 0 0 0.3 0.3 {}
+T {hold capacitor, eight units, equal to node and sensor} -40 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C1 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -310 0 0 {name=lc1 lab=node}
+C {devices/lab_pin.sym} 0 -250 0 0 {name=lc2 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 160 -280 0 0 {name=C2 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -310 0 0 {name=lc3 lab=node}
+C {devices/lab_pin.sym} 160 -250 0 0 {name=lc4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 -280 0 0 {name=C3 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -310 0 0 {name=lc5 lab=node}
+C {devices/lab_pin.sym} 320 -250 0 0 {name=lc6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 480 -280 0 0 {name=C4 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -310 0 0 {name=lc7 lab=node}
+C {devices/lab_pin.sym} 480 -250 0 0 {name=lc8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 -120 0 0 {name=C5 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -150 0 0 {name=lc9 lab=hold}
+C {devices/lab_pin.sym} 0 -90 0 0 {name=lc10 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 160 -120 0 0 {name=C6 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -150 0 0 {name=lc11 lab=hold}
+C {devices/lab_pin.sym} 160 -90 0 0 {name=lc12 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 -120 0 0 {name=C7 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -150 0 0 {name=lc13 lab=hold}
+C {devices/lab_pin.sym} 320 -90 0 0 {name=lc14 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 480 -120 0 0 {name=C8 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=lc15 lab=hold}
+C {devices/lab_pin.sym} 480 -90 0 0 {name=lc16 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 -120 0 0 {name=C9 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -150 0 0 {name=lc17 lab=hold}
+C {devices/lab_pin.sym} 640 -90 0 0 {name=lc18 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 -120 0 0 {name=C10 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -150 0 0 {name=lc19 lab=hold}
+C {devices/lab_pin.sym} 800 -90 0 0 {name=lc20 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 960 -120 0 0 {name=C11 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -150 0 0 {name=lc21 lab=hold}
+C {devices/lab_pin.sym} 960 -90 0 0 {name=lc22 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1120 -120 0 0 {name=C12 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -150 0 0 {name=lc23 lab=hold}
+C {devices/lab_pin.sym} 1120 -90 0 0 {name=lc24 lab=vss}
 T {reset switches, identical for node and hold} -40 60 0 0 0.3 0.3 {}
 T {long L: conducts at mid-rail from 1.0 V,
 5.5 kohm at ss_cold} -40 300 0 0 0.2 0.2 {}
-T {estimated wiring} 560 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -240 0 0 {name=p3 lab=node}
@@ -18,21 +53,6 @@ C {devices/iopin.sym} -300 -210 0 0 {name=p4 lab=hold}
 C {devices/iopin.sym} -300 -180 0 0 {name=p5 lab=vmid}
 C {devices/ipin.sym} -300 -150 0 0 {name=p6 lab=clamp}
 C {devices/ipin.sym} -300 -120 0 0 {name=p7 lab=clamp_b}
-C {sg13g2_pr/cap_cmim.sym} 0 -120 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -150 0 0 {name=l1 lab=node}
-C {devices/lab_pin.sym} 0 -90 0 0 {name=l2 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 -120 0 0 {name=C2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -150 0 0 {name=l3 lab=hold}
-C {devices/lab_pin.sym} 200 -90 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 -120 0 0 {name=C3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 -150 0 0 {name=l5 lab=hold}
-C {devices/lab_pin.sym} 360 -90 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -120 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -150 0 0 {name=l7 lab=node}
-C {devices/lab_pin.sym} 600 -90 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -120 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 700 -150 0 0 {name=l9 lab=hold}
-C {devices/lab_pin.sym} 700 -90 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l11 lab=node}
