@@ -29,5 +29,5 @@ for path in layouts:
     view.max_hier()
     view.zoom_fit()
     output = os.path.join(images, cell + ".png")
-    view.save_image_with_options(output, width, height, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(output, width, height, 1, 2, 0, db.DBox(), False)
     print("snapshot: wrote", output)
