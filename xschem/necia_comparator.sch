@@ -12,18 +12,6 @@ C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=strobe}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=pd}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=pd_b}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=comp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.8u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.55p ad=3.8p ps=28.64u pd=23.04u}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {16 um2, 1.38 mV pelgrom for the pair, smallest area within the 1.5 mV budget} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.8u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.55p ad=3.8p ps=28.64u pd=23.04u}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {matches M1, W/L 25 keeps the pair in weak inversion} 60 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=pd_b}
@@ -204,19 +192,56 @@ C {devices/lab_pin.sym} 2080 1400 0 0 {name=l126 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 2120 1430 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 1400 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {stacked with M31} 2160 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -200 400 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -200 370 0 1 {name=l129 sig_type=std_logic lab=latp}
-C {devices/lab_pin.sym} -200 430 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 520 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -200 490 0 1 {name=l131 sig_type=std_logic lab=latn}
-C {devices/lab_pin.sym} -200 550 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 640 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -200 610 0 1 {name=l133 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} -200 670 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 760 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -200 730 0 1 {name=l135 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} -200 790 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 880 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -200 850 0 1 {name=l137 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -200 910 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {estimated wire loads} -260 330 0 0 0.2 0.2 {}
+
+T {input pair as four units each, placed abba; 16 um2 a side gives 1.38 mV pelgrom for the pair, the smallest area within the 1.5 mV budget, and w/l 25 keeps it in weak inversion} -1700 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 0 0 0 {name=M1A l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1680 -30 0 1 {name=lu1 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} -1720 0 0 0 {name=lu2 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -1680 30 0 1 {name=lu3 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1680 0 0 1 {name=lu4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1540 0 0 0 {name=M1B l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1520 -30 0 1 {name=lu5 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} -1560 0 0 0 {name=lu6 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -1520 30 0 1 {name=lu7 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1520 0 0 1 {name=lu8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1380 0 0 0 {name=M1C l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1360 -30 0 1 {name=lu9 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} -1400 0 0 0 {name=lu10 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -1360 30 0 1 {name=lu11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1360 0 0 1 {name=lu12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1220 0 0 0 {name=M1D l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1200 -30 0 1 {name=lu13 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} -1240 0 0 0 {name=lu14 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -1200 30 0 1 {name=lu15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1200 0 0 1 {name=lu16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 200 0 0 {name=M2A l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1680 170 0 1 {name=lu17 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -1720 200 0 0 {name=lu18 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -1680 230 0 1 {name=lu19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1680 200 0 1 {name=lu20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1540 200 0 0 {name=M2B l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1520 170 0 1 {name=lu21 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -1560 200 0 0 {name=lu22 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -1520 230 0 1 {name=lu23 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1520 200 0 1 {name=lu24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1380 200 0 0 {name=M2C l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1360 170 0 1 {name=lu25 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -1400 200 0 0 {name=lu26 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -1360 230 0 1 {name=lu27 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1360 200 0 1 {name=lu28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1220 200 0 0 {name=M2D l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1200 170 0 1 {name=lu29 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -1240 200 0 0 {name=lu30 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -1200 230 0 1 {name=lu31 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -1200 200 0 1 {name=lu32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 400 0 0 {name=MD1 l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1680 370 0 1 {name=lu33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1720 400 0 0 {name=lu34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1680 430 0 1 {name=lu35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1680 400 0 1 {name=lu36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1540 400 0 0 {name=MD2 l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {devices/lab_pin.sym} -1520 370 0 1 {name=lu37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1560 400 0 0 {name=lu38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1520 430 0 1 {name=lu39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1520 400 0 1 {name=lu40 sig_type=std_logic lab=vss}
+T {dummies at the ends of the input row} -1700 440 0 0 0.15 0.15 {}
