@@ -86,12 +86,14 @@ proc port_label {name layer x y {make 1}} {
 
 set pitch 0.7
 proc channel {bottom nets} {
-    global track pitch
+    global pitch channel_of
     set y $bottom
-    set index 0
     foreach net $nets {
-        set track($net,[incr index]) $y
-        lappend track(list) [list $net $y]
+        set channel_of($y) $bottom
+        if {$net eq "shield"} {
+            land vss $y -17.0
+            land vss $y 17.0
+        }
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch}]
@@ -191,7 +193,7 @@ rise strobe_switch S [track_of vss $pair_nets $pair_y]
 set row1_top [expr {[pin_y pair0 G] + 0.8}]
 
 # regenerative nmos pair
-set latch_nets {dp dn tail vss latn latp}
+set latch_nets {vss shield dp shield dn shield tail shield latn shield latp shield}
 set latch_y $row1_top
 set top [channel $latch_y $latch_nets]
 set row2 [expr {$top + 0.9}]
@@ -206,7 +208,7 @@ drop latch_n latp [track_of latp $latch_nets $latch_y]
 set row2_top [expr {[pin_y latch_p G] + 0.8}]
 
 # pmos loads, precharge and power-down pull-ups
-set load_nets {latp_drain dp dn latn_drain pd_b strobe latn latp}
+set load_nets {shield dp shield latp_drain shield latn_drain shield dn shield latn pd_b latp shield strobe}
 set load_y $row2_top
 set top [channel $load_y $load_nets]
 set row3 [expr {$top + 0.9}]
@@ -230,19 +232,20 @@ foreach entry $loads {
 }
 set row3_top [expr {[pin_y load_p G] + 0.8}]
 
-# sr latch, away from the inputs: inverters on latp and latn, then two nor gates
+# sr latch, away from the inputs: the inverters on latp and latn mirrored at the ends, the
+# two nor gates between them
 set logic_pitch 2.6
 set nmos_logic {
-    {set_n set latp vss} {reset_n reset latn vss} {comp_reset comp reset vss} {comp_compb comp compb vss}
+    {set_n set latp vss} {comp_reset comp reset vss} {comp_compb comp compb vss}
     {comp_pd comp pd vss} {compb_upper compb set q1} {compb_lower q1 set vss} {compb_comp_upper compb comp q2}
-    {compb_comp_lower q2 comp vss}
+    {compb_comp_lower q2 comp vss} {reset_n reset latn vss}
 }
 set pmos_logic {
-    {set_upper i1 latp vdda} {set_lower set latp i1} {reset_upper i2 latn vdda} {reset_lower reset latn i2}
+    {set_upper i1 latp vdda} {set_lower set latp i1}
     {comp_cut o1 pd vdda} {comp_compb_p o2 compb o1} {comp_reset_p comp reset o2} {compb_comp_p o3 comp vdda}
-    {compb_set_p compb set o3}
+    {compb_set_p compb set o3} {reset_lower reset latn i2} {reset_upper i2 latn vdda}
 }
-set sense_nets {latp_drain dp latn_drain dn vdda latp latn reset compb pd set comp}
+set sense_nets {vdda latp_drain shield latn_drain shield dp shield dn shield latp shield latn shield reset compb pd set comp}
 set sense_y $row3_top
 set top [channel $sense_y $sense_nets]
 set row4 [expr {$top + 0.9}]
@@ -255,13 +258,13 @@ foreach name {hold_p precharge_dp precharge_p load_p load_n precharge_n precharg
 set index 0
 foreach entry $nmos_logic {
     lassign $entry name drain gate source
-    device $name sg13_lv_nmos [expr {($index - 4) * $logic_pitch}] $row4 0 $drain $source w 0.15 l 0.13 nf 1 guard 1
+    device $name sg13_lv_nmos [expr {($index - 4) * $logic_pitch}] $row4 [expr {$index > 4}] $drain $source w 0.15 l 0.13 nf 1 guard 1
     drop $name $gate [track_of $gate $sense_nets $sense_y]
     incr index
 }
 set row4_top [expr {[pin_y set_n G] + 0.8}]
 
-set logic_nets {set reset comp compb q1 q2 vss latp latn pd compb_gate reset_gate comp_gate set_gate}
+set logic_nets {set reset comp compb q1 q2 vss latp shield latn shield pd compb_gate reset_gate comp_gate set_gate}
 set logic_y $row4_top
 set top [channel $logic_y $logic_nets]
 set row5 [expr {$top + 0.9}]
@@ -273,7 +276,7 @@ foreach entry $nmos_logic {
 set index 0
 foreach entry $pmos_logic {
     lassign $entry name drain gate source
-    device $name sg13_lv_pmos [expr {($index - 4) * $logic_pitch}] $row5 0 $drain $source w 0.15 l 0.13 nf 1 guard 1
+    device $name sg13_lv_pmos [expr {($index - 4) * $logic_pitch}] $row5 [expr {$index > 4}] $drain $source w 0.15 l 0.13 nf 1 guard 1
     set gate_track [expr {$gate in {compb reset comp set} ? "${gate}_gate" : $gate}]
     drop $name $gate [track_of $gate_track $logic_nets $logic_y]
     incr index
@@ -290,10 +293,27 @@ foreach entry $pmos_logic {
 }
 set cell_top [expr {$top + 1.0}]
 
-# inp enters from the left and inn from the right, on tracks of the same length
+# every track spans a width symmetric about the axis, and each track of a mirrored pair of nets
+# also reaches the mirror image of its partner's landings, so that both sides carry the same
+# wire; inp enters from the left and inn from the right
 set edge [expr {$column(vdda) + 1.0}]
 land inp [track_of inp $pair_nets $pair_y] [expr {-$edge}]
 land inn [track_of inn $pair_nets $pair_y] $edge
+set partner(inp) inn
+set partner(inn) inp
+set partner(dp) dn
+set partner(dn) dp
+set partner(latp) latn
+set partner(latn) latp
+foreach key [array names landing] {
+    lassign [split $key ,] net y
+    if {![info exists partner($net)]} continue
+    foreach other [array names landing $partner($net),*] {
+        set y_other [lindex [split $other ,] 1]
+        if {$channel_of($y_other) != $channel_of($y)} continue
+        foreach x $landing($other) {lappend mirrored($key) [expr {-$x}]}
+    }
+}
 
 # tracks, joined to their columns where the net has one
 foreach key [array names landing] {
@@ -304,6 +324,8 @@ foreach key [array names landing] {
         via via3 $column($net) $y
         lappend reach($net) $y
     }
+    if {[info exists mirrored($key)]} {lappend xs {*}$mirrored($key)}
+    foreach x $xs {lappend xs [expr {-$x}]}
     rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
 }
 
@@ -318,15 +340,11 @@ foreach names {{hold_p precharge_dp precharge_p load_p load_n precharge_n precha
     rect nwell $left $bottom $right $upper
 }
 
-# guard rings on metal1 rails: nmos rows to vss on the left, pmos rows to vdda on the right
+# guard rings on metal1 rails across the whole width, so that the mirrored columns cross the same
+# rails: nmos rows to vss on the left, pmos rows to vdda on the right
 foreach {row kind} [list $row0 n $row1 n $row2 n $row3 p $row4 n $row5 p] {
-    if {$kind eq "n"} {
-        set x $column(vss)
-        rect metal1 [expr {$x - 0.15}] [expr {$row - 0.4}] 14.8 [expr {$row + 0.08}]
-    } else {
-        set x $column(vdda)
-        rect metal1 -14.8 [expr {$row - 0.4}] [expr {$x + 0.15}] [expr {$row + 0.08}]
-    }
+    set x [expr {$kind eq "n" ? $column(vss) : $column(vdda)}]
+    rect metal1 [expr {$column(vss) - 0.15}] [expr {$row - 0.4}] [expr {$column(vdda) + 0.15}] [expr {$row + 0.08}]
     set y [expr {$row - 0.16}]
     via via1 $x $y
     via via2 $x $y
