@@ -139,21 +139,23 @@ proc track_of {net nets bottom} {
 set margin 16.0
 set spacing 0.7
 
-# columns that carry nets between channels, mirrored where the latch is
-set column(latp) [expr {-$margin}]
-set column(dp) [expr {-$margin - $spacing}]
-set column(tail) [expr {-$margin - 2 * $spacing}]
-set column(strobe) [expr {-$margin - 3 * $spacing}]
-set column(set) [expr {-$margin - 4 * $spacing}]
-set column(reset) [expr {-$margin - 5 * $spacing}]
-set column(vss) [expr {-$margin - 6 * $spacing}]
-set column(latn) $margin
-set column(dn) [expr {$margin + $spacing}]
-set column(pd_b) [expr {$margin + 2 * $spacing}]
-set column(comp) [expr {$margin + 3 * $spacing}]
-set column(compb) [expr {$margin + 4 * $spacing}]
-set column(pd) [expr {$margin + 5 * $spacing}]
-set column(vdda) [expr {$margin + 6 * $spacing}]
+# columns that carry nets between channels: the comparator's own nets on metal5 over the rows,
+# mirrored about the axis, and the rest on metal3 outside the rows
+set column(latp) -3.0
+set column(dp) -2.25
+set column(tail) 0.0
+set column(dn) 2.25
+set column(latn) 3.0
+foreach net {latp dp tail dn latn} {set column_layer($net) metal5}
+set column(strobe) [expr {-$margin}]
+set column(set) [expr {-$margin - $spacing}]
+set column(reset) [expr {-$margin - 2 * $spacing}]
+set column(vss) [expr {-$margin - 3 * $spacing}]
+set column(pd_b) $margin
+set column(comp) [expr {$margin + $spacing}]
+set column(compb) [expr {$margin + 2 * $spacing}]
+set column(pd) [expr {$margin + 3 * $spacing}]
+set column(vdda) [expr {$margin + 4 * $spacing}]
 
 # strobe switch and weak tail
 set below {strobe pd_b}
@@ -193,7 +195,7 @@ rise strobe_switch S [track_of vss $pair_nets $pair_y]
 set row1_top [expr {[pin_y pair0 G] + 0.8}]
 
 # regenerative nmos pair
-set latch_nets {vss shield dp shield dn shield tail shield latn shield latp shield}
+set latch_nets {vss shield dp dn shield tail shield latn shield latp shield}
 set latch_y $row1_top
 set top [channel $latch_y $latch_nets]
 set row2 [expr {$top + 0.9}]
@@ -208,7 +210,7 @@ drop latch_n latp [track_of latp $latch_nets $latch_y]
 set row2_top [expr {[pin_y latch_p G] + 0.8}]
 
 # pmos loads, precharge and power-down pull-ups
-set load_nets {shield dp shield latp_drain shield latn_drain shield dn shield latn pd_b latp shield strobe}
+set load_nets {shield dp dn shield latp_drain shield latn_drain shield latn pd_b latp shield strobe}
 set load_y $row2_top
 set top [channel $load_y $load_nets]
 set row3 [expr {$top + 0.9}]
@@ -245,7 +247,7 @@ set pmos_logic {
     {comp_cut o1 pd vdda} {comp_compb_p o2 compb o1} {comp_reset_p comp reset o2} {compb_comp_p o3 comp vdda}
     {compb_set_p compb set o3} {reset_lower reset latn i2} {reset_upper i2 latn vdda}
 }
-set sense_nets {vdda latp_drain shield latn_drain shield dp shield dn shield latp shield latn shield reset compb pd set comp}
+set sense_nets {vdda latp_drain shield latn_drain shield dp dn shield latp shield latn shield reset compb pd set comp}
 set sense_y $row3_top
 set top [channel $sense_y $sense_nets]
 set row4 [expr {$top + 0.9}]
@@ -293,12 +295,13 @@ foreach entry $pmos_logic {
 }
 set cell_top [expr {$top + 1.0}]
 
-# every track spans a width symmetric about the axis, and each track of a mirrored pair of nets
-# also reaches the mirror image of its partner's landings, so that both sides carry the same
-# wire; inp enters from the left and inn from the right
+# every track outside the sr latch spans a width symmetric about the axis, and each track of a
+# mirrored pair of nets also reaches the mirror image of its partner's landings, so that both
+# sides carry the same wire; inp enters from the left and inn from the right
 set edge [expr {$column(vdda) + 1.0}]
 land inp [track_of inp $pair_nets $pair_y] [expr {-$edge}]
 land inn [track_of inn $pair_nets $pair_y] $edge
+set logic_only {set reset comp compb pd q1 q2 i1 i2 o1 o2 o3}
 set partner(inp) inn
 set partner(inn) inp
 set partner(dp) dn
@@ -321,11 +324,11 @@ foreach key [array names landing] {
     set xs $landing($key)
     if {[info exists column($net)]} {
         lappend xs $column($net)
-        via via3 $column($net) $y
+        via [expr {[info exists column_layer($net)] ? "via4" : "via3"}] $column($net) $y
         lappend reach($net) $y
     }
     if {[info exists mirrored($key)]} {lappend xs {*}$mirrored($key)}
-    foreach x $xs {lappend xs [expr {-$x}]}
+    if {$net ni $logic_only} {foreach x $xs {lappend xs [expr {-$x}]}}
     rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
 }
 
@@ -358,7 +361,11 @@ foreach net [array names reach] {
     set low [tcl::mathfunc::min {*}$reach($net)]
     set high [tcl::mathfunc::max {*}$reach($net)]
     if {$net in {vss vdda comp pd}} {set high $cell_top}
-    rect metal3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    if {[info exists column_layer($net)]} {
+        rect metal5 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+    } else {
+        rect metal3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    }
 }
 
 # ports on metal, and labels on the inner nets that benches probe
@@ -370,9 +377,10 @@ port_label strobe metal4 $column(strobe) [track_of strobe $below $below_y]
 port_label pd metal3 $column(pd) $cell_top
 port_label pd_b metal4 $column(pd_b) [track_of pd_b $below $below_y]
 port_label comp metal3 $column(comp) $cell_top
-foreach net {latp latn dp dn tail compb} {
-    port_label $net metal3 $column($net) [lindex $reach($net) 0] 0
+foreach net {latp latn dp dn tail} {
+    port_label $net metal5 $column($net) [lindex $reach($net) 0] 0
 }
+port_label compb metal3 $column(compb) [lindex $reach(compb) 0] 0
 
 select top cell
 puts "necia_comparator: [box values]"

@@ -58,7 +58,7 @@ foreach difference 1e-3 -1e-3
   let comp_low = 0
   let latp_high = 0
   let latn_high = 0
-  meas tran comp_low when v(comp)=$&low fall=last > /dev/null
+  meas tran comp_low when v(comp)=$&low fall=last from=0 to=0.8u > /dev/null
   meas tran latp_high when v(xdut.latp)=$&high rise=last from=$&pd_rise to=0.8u > /dev/null
   meas tran latn_high when v(xdut.latn)=$&high rise=last from=$&pd_rise to=0.8u > /dev/null
   meas tran comp_held max v(comp) from=0.6u to=0.8u > /dev/null

@@ -2,7 +2,7 @@
 .include ../../build/spice/necia_comparator.spice
 .include sg13g2_stdcell.spice
 
-.param vin=0
+.param midrail=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -16,8 +16,8 @@ xpd_b pd_b pd_src vddd 0 sg13g2_inv_1
 xcomp comp_out comp vddd 0 sg13g2_buf_1
 
 * node and hold follow vmid, which is at vss in power-down
-vinp inp 0 {vin}
-vinn inn 0 {vin}
+vinp inp 0 {midrail ? vdd/2 : 0}
+vinn inn 0 {midrail ? vdd/2 : 0}
 
 xdut vdda 0 inp inn strobe pd pd_b comp necia_comparator
 
@@ -42,7 +42,7 @@ set comp_pd_v = $&comp_pd_v
 set precharge_min_v = $&precharge_min_v
 
 * inputs left at mid-rail, in case vmid has not yet fallen
-alterparam vin = {vdd/2}
+alterparam midrail = 1
 reset
 tran 10n 20u
 meas tran current avg i(vdda) from=2u to=9u > /dev/null

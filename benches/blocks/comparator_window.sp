@@ -55,15 +55,14 @@ foreach difference 1e-3 -1e-3
     meas tran crossing when v(comp_out)=$&middle fall=last > /dev/null
   end
   let decision = (crossing - strobe_rise) * 1e9
-  if decided ne expected
-    let wrong = wrong + 1
-    let decision = 1000
-  end
+  let failed = decided ne expected
   if crossing eq 0
-    let wrong = wrong + 1
-    let decision = 1000
+    let failed = 1
   end
   if strobe_rise eq 0
+    let failed = 1
+  end
+  if failed
     let wrong = wrong + 1
     let decision = 1000
   end
