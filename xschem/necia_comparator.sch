@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 2120 1430 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 1400 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {stacked with M31} 2160 1440 0 0 0.15 0.15 {}
 
-T {input pair as four units each, placed abba; 16 um2 a side gives 1.38 mV pelgrom for the pair, the smallest area within the 1.5 mV budget, and w/l 25 keeps it in weak inversion} -1700 -120 0 0 0.15 0.15 {}
+T {input pair as four units a side, placed abba. 16 um2 a side gives 1.38 mV pelgrom for the pair, the least area within the 1.5 mV budget, and w/l 25 keeps it in weak inversion} -1700 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1700 0 0 0 {name=M1A l=0.8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {devices/lab_pin.sym} -1680 -30 0 1 {name=lu1 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -1720 0 0 0 {name=lu2 sig_type=std_logic lab=inp}
@@ -244,4 +244,4 @@ C {devices/lab_pin.sym} -1520 370 0 1 {name=lu37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -1560 400 0 0 {name=lu38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -1520 430 0 1 {name=lu39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -1520 400 0 1 {name=lu40 sig_type=std_logic lab=vss}
-T {dummies at the ends of the input row} -1700 440 0 0 0.15 0.15 {}
+T {dummies at the ends of the input row, all terminals on vss} -1700 440 0 0 0.15 0.15 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 to equal node, sensor and wiring} 160 -200 0 0 0.3 0.3 {}
 T {node capacitor, four units of 28.8 um, since magic draws one cap_cmim at most 30 um a side} -40 -360 0 0 0.3 0.3 {}
-T {hold capacitor, eight units, equal to node and sensor} -40 -200 0 0 0.3 0.3 {}
+T {hold capacitor, eight units, equal to the node and the 5 pF sensor} -40 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -280 0 0 {name=C1 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -310 0 0 {name=lc1 lab=node}
 C {devices/lab_pin.sym} 0 -250 0 0 {name=lc2 lab=vss}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1120 -150 0 0 {name=lc23 lab=hold}
 C {devices/lab_pin.sym} 1120 -90 0 0 {name=lc24 lab=vss}
 T {reset switches, identical for node and hold} -40 60 0 0 0.3 0.3 {}
 T {long L: conducts at mid-rail from 1.0 V,
-5.5 kohm at ss_cold} -40 300 0 0 0.2 0.2 {}
+4.8 kohm at ss_cold} -40 300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -240 0 0 {name=p3 lab=node}
