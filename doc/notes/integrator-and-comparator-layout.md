@@ -48,4 +48,15 @@ Figures from `signoff sim` on the extracted cells (Magic's capacitance-only extr
 
 The logic gives the comparator 499 ns from the strobe's rise to the capture edge. The row `decision_window` holds the 1 mV decision to 450 ns at every corner, and the row `hold_ratio` holds the ratio within 5 % at tt (see `integrator-hold-ratio-corners.md`). `comparator_pd_midway` asserts `pd` 2, 5 and 10 ns into a 1 mV decision of either sign, with the strobe held and with it dropped, and checks that `comp` stays low, that latp and latn return to precharge while `pd` is high and that the next strobe decides correctly.
 
-One conversion at tt and 0 nA on `signoff/necia.toml` with both cells extracted gave code 63 (-1 LSB, as on the schematic) and 1.117 uW, in 181 s of CPU time.
+Whole-circuit runs through `signoff sim signoff/necia.toml`, with the bias, DAC and mid-rail on the schematic:
+
+| bench | corner | extracted cells | result |
+|---|---|---|---|
+| conversion, 0 nA | tt | integrator, comparator | code 63 (-1 LSB, as on the schematic), 1.117 uW, 181 CPU-s |
+| conversion, -15 nA | ff_hot | integrator, comparator | code 16 (0 LSB) |
+| conversion, +15 nA | ss_cold | integrator, comparator | no code: the deck stops at time zero (`comparator-extracted-conversion-start.md`) |
+| conversion, +15 nA | ss_cold | integrator | code 111 (-1 LSB) |
+| sleep | ff_hot | integrator, comparator | 3.28 nA |
+| wakeup | ss_cold | integrator, comparator | 106.4 us |
+
+Because of the ss_cold stop, `signoff/necia.toml` carries the integrator's layout key only.

@@ -1,0 +1,13 @@
+# Extracted comparator in the conversion deck
+
+## Failure
+
+With the extracted comparator in `signoff/necia.toml`, `signoff sim signoff/necia.toml conversion --corner ss_cold --at iin=1.5e-8` stopped at time zero with ngspice's "Too many analog/event-driven solution alternations" and "Too many iterations without convergence", and gave no code. A 3 us copy of the same deck stops in the same way at 0 and -15 nA. The extracted comparator converted at tt (0 nA, code 63) and at ff_hot (-15 nA, code 16), and the schematic comparator converts at ss_cold (+15 nA, code 111).
+
+## Cause
+
+The deck's operating point does not converge at ss_cold even on the schematic. Gmin and source stepping fail, and ngspice falls back to its transient operating point, twice on the schematic. At that point `rst_n` is high and the logic's `pd` output is still 0, so nothing holds the sr latch, and `comp` comes out at 1. With the extracted comparator the fallback was repeated 19 times, and with `.option maxopalter=100` 100 times, before the deck gave up, so the analog and event-driven solutions never agree. The same deck with the extracted comparator's wire capacitors removed starts after two fallbacks, as on the schematic. The capacitors act only in the transient fallback, where they decide how the unforced sr latch settles, and it settles differently from one fallback to the next.
+
+## Fix
+
+Not fixed. The comparator's layout key is left out of `signoff/necia.toml`, so the whole-circuit benches still simulate the comparator's schematic, and only the integrator's extracted netlist is used there. A fix that has not been tried is to start the deck with `rst_n` low, so that `pd` would force `comp` to 0 at the operating point, which is also the state that the plan defines after reset. That change and the layout key then need the conversion rows rerun at every corner.
