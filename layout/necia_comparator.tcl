@@ -80,9 +80,9 @@ proc port_label {name layer x y {make 1}} {
     if {$make} {port make}
 }
 
-# each channel between rows holds metal4 tracks, one for each net it carries: drains and
-# sources of the row below rise to the lower tracks on metal3, gates of the row above
-# drop to the upper tracks on metal2, and nets change channel on metal3 columns outside the rows
+# each channel between rows holds metal4 tracks, one for each net it carries, and vss shield
+# tracks: drains and sources of the row below rise to the lower tracks on metal3, gates of the
+# row above drop to the upper tracks on metal2, and nets change channel on vertical columns
 
 set pitch 0.7
 proc channel {bottom nets} {
@@ -297,7 +297,7 @@ set cell_top [expr {$top + 1.0}]
 
 # every track outside the sr latch spans a width symmetric about the axis, and each track of a
 # mirrored pair of nets also reaches the mirror image of its partner's landings, so that both
-# sides carry the same wire; inp enters from the left and inn from the right
+# sides carry the same wire. inp enters from the left and inn from the right.
 set edge [expr {$column(vdda) + 1.0}]
 land inp [track_of inp $pair_nets $pair_y] [expr {-$edge}]
 land inn [track_of inn $pair_nets $pair_y] $edge
@@ -334,13 +334,15 @@ foreach key [array names landing] {
 
 # one n-well along each pmos row
 foreach names {{hold_p precharge_dp precharge_p load_p load_n precharge_n precharge_dn hold_n} {set_upper set_lower reset_upper reset_lower comp_cut comp_compb_p comp_reset_p compb_comp_p compb_set_p}} {
-    set left 1e9; set bottom 1e9; set right -1e9; set upper -1e9
-    foreach name $names {
-        lassign $bbox($name) x1 y1 x2 y2
-        set left [expr {min($left, $x1)}]; set bottom [expr {min($bottom, $y1)}]
-        set right [expr {max($right, $x2)}]; set upper [expr {max($upper, $y2)}]
+    set corners {}
+    foreach name $names {lappend corners {*}$bbox($name)}
+    set xs {}
+    set ys {}
+    foreach {x y} $corners {
+        lappend xs $x
+        lappend ys $y
     }
-    rect nwell $left $bottom $right $upper
+    rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 }
 
 # guard rings on metal1 rails across the whole width, so that the mirrored columns cross the same
