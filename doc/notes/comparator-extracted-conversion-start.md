@@ -6,8 +6,18 @@ With the extracted comparator in `signoff/necia.toml`, `signoff sim signoff/neci
 
 ## Cause
 
-The deck's operating point does not converge at ss_cold even on the schematic. Gmin and source stepping fail, and ngspice falls back to its transient operating point, twice on the schematic. At that point `rst_n` is high and the logic's `pd` output is still 0, so nothing holds the sr latch, and `comp` comes out at 1. With the extracted comparator the fallback was repeated 19 times, and with `.option maxopalter=100` 100 times, before the deck gave up, so the analog and event-driven solutions never agree. The same deck with the extracted comparator's wire capacitors removed starts after two fallbacks, as on the schematic. The capacitors act only in the transient fallback, where they decide how the unforced sr latch settles, and it settles differently from one fallback to the next.
+The deck's operating point does not converge at ss_cold even on the schematic. Gmin and source stepping fail, and ngspice falls back to its transient operating point, twice on the schematic. At that point `rst_n` is high and the logic's `pd` output is still 0, so nothing holds the sr latch, and `comp` comes out at 1. With the extracted comparator the fallback was repeated 19 times, and with `.option maxopalter=100` 100 times, before the deck gave up, so the analog and event-driven solutions never agree. The same deck with the extracted comparator's wire capacitors removed starts after two fallbacks, as on the schematic, and so does the deck with only the capacitors on the sr latch's nets (comp, compb, set, reset and the stack nodes) removed. The capacitors act only in the transient fallback, where they decide how the unforced sr latch settles, and it settles differently from one fallback to the next.
+
+## Attempts
+
+Three changes were tried on a 3 us copy of the ss_cold deck, and each still stopped after the maximum number of fallbacks:
+
+| attempt | result |
+|---|---|
+| `rst_n` low from time zero | `pd` from the logic is still 0 at the operating point, 19 fallbacks |
+| `.option maxopalter=100` | 100 fallbacks |
+| vss shields between the sr latch tracks and its columns reordered, which cut compb to pd from 7.3 fF to under 1 fF and comp to compb from 5.5 fF to under 1 fF | 19 fallbacks |
 
 ## Fix
 
-Not fixed. The comparator's layout key is left out of `signoff/necia.toml`, so the whole-circuit benches still simulate the comparator's schematic, and only the integrator's extracted netlist is used there. A fix that has not been tried is to start the deck with `rst_n` low, so that `pd` would force `comp` to 0 at the operating point, which is also the state that the plan defines after reset. That change and the layout key then need the conversion rows rerun at every corner.
+Not fixed. The comparator's layout key is left out of `signoff/necia.toml`, so the whole-circuit benches still simulate the comparator's schematic, and only the integrator's extracted netlist is used there. The cause lies in how the deck's operating point is found with the logic co-simulated, which the comparator's layout cannot remove without dropping its wire. A deck that reaches a converged operating point at ss_cold, or holds `comp` while it is found, is needed before the layout key is added and the conversion rows are rerun at every corner.
