@@ -5,7 +5,7 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout logic test-logic logic-bench test check convert dc-inputs recovery clean
+.PHONY: all netlists layout snapshots logic test-logic logic-bench test check convert dc-inputs recovery crossings clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
@@ -32,6 +32,12 @@ $(BUILD)/spice/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(abspath $(@D)) $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+# pictures of the drawn cells for the datasheet, written into doc/images
+PYTHON_EXE ?= python3
+
+snapshots: layout
+	$(PYTHON_EXE) layout/snapshot.py
 
 logic: $(BUILD)/logic/necia_ctrl_cosim.so
 
@@ -85,6 +91,15 @@ DC_INPUTS := -1.765625e-8,-1.078125e-8,-4.21875e-9,2.34375e-9,8.90625e-9,1.79687
 
 dc-inputs: all
 	signoff sim signoff/necia.toml conversion --corner tt --at iin=$(DC_INPUTS) -j $(JOBS) --out $(BUILD)/runs/dc-inputs
+
+# each block's shortest bench at the crossings, and conversions where the dac sink sags most
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+
+crossings: all
+	signoff sim $(OFFLINE) iref_input bias_wakeup dac_current integrator_ratio comparator_window wakeup \
+	  --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/runs/crossings
+	signoff sim $(OFFLINE) conversion --corner ff_hot_low,ss_cold_high --at iin=-1.5e-8,0,1.5e-8 \
+	  -j $(JOBS) --out $(BUILD)/runs/crossings-conversion
 
 recovery: all
 	signoff sim $(OFFLINE) recovery --corner ss_cold --at margin=0.1,-0.1 -j 2 --out $(BUILD)/runs/recovery

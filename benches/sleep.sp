@@ -2,19 +2,19 @@
 .include $ROOT/spice/necia_core.spice
 .include $ROOT/benches/sources.inc
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies rise in 0.1 us from zero, so that the operating point is the unpowered circuit
+vdda vdda 0 pwl(0 0 0.1u {vdd})
+vddd vddd 0 pwl(0 0 0.1u {vdd})
 
 * sensor at zero current and the reference generator
-vreturn sensor_return 0 {vdd/2}
+vreturn sensor_return 0 pwl(0 0 0.1u {vdd/2})
 xsensor iin sensor_return bench_sensor current=0
 xreference vdda iref iref_en bench_reference
 
 * sleep rises before the first clock edge, and the clock then stops
 vclock clock_source 0 0
 rclock clock_source clk 1k
-vreset reset_source 0 {vdd}
+vreset reset_source 0 pwl(0 0 0.1u {vdd})
 rreset reset_source rst_n 1k
 vsleep sleep_source 0 pwl(0 0 0.1u 0 0.105u {vdd})
 rsleep sleep_source sleep 1k

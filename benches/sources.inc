@@ -1,8 +1,8 @@
 * necia bench sources: sensor, reference current generator and clock
 
-* sensor with 5 pF and 1 Gohm, returned to a bench mid-rail
+* sensor with 5 pF and 1 Gohm, returned to a bench mid-rail, its current rising with the supplies
 .subckt bench_sensor node return current=0
-isensor return node {current}
+isensor return node pwl(0 0 0.1u {current})
 csensor node return 5p
 rsensor node return 1g
 .ends bench_sensor

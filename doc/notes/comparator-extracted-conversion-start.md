@@ -20,4 +20,4 @@ Three changes were tried on a 3 us copy of the ss_cold deck, and each still stop
 
 ## Fix
 
-Not fixed. The comparator's layout key is left out of `signoff/necia.toml`, so the whole-circuit benches still simulate the comparator's schematic, and only the integrator's extracted netlist is used there. The cause lies in how the deck's operating point is found with the logic co-simulated, which the comparator's layout cannot remove without dropping its wire. A deck that reaches a converged operating point at ss_cold, or holds `comp` while it is found, is needed before the layout key is added and the conversion rows are rerun at every corner.
+The whole-circuit decks (conversion, first trial and sleep) now start unpowered: vdda, vddd, the sensor's return and its current, and `rst_n` rise from zero in 0.1 us. The operating point is then the circuit with every node at vss, which ngspice finds without gmin or source stepping, and the transient fallback is never used. `rst_n` falls at 0.2 us and asserts `pd` and `clamp` as before, and the conversion deck still checks that the reset left `comp` low and node and hold together. With all three drawn cells extracted, the ss_cold +15 nA deck converts to code 111 (analog error -0.16 LSB) and the tt deck to 111 (-0.29 LSB), and the comparator's layout key is in `signoff/necia.toml`.
