@@ -5,7 +5,8 @@
 * the first trial runs code 32 against 10 nA, a net 20 nA into the node. The second runs
 * code 96 against the same input, offset from its level by margin lsb
 .param margin=0.1
-.param awake=20u first={awake} second={first+136u}
+.param awake=20u
+.param first={awake} second={first+136u}
 .param sensor={(32+margin)*0.3125n}
 .csparam first={first} second={second} side={margin}
 
@@ -34,10 +35,10 @@ rstrobe strobe_source strobe_in 1k
 xbstb strobe strobe_in vddd 0 sg13g2_buf_1
 
 * ddpm sequences: code 32 sinks in the slots n = 2 mod 4, code 96 in every slot but n = 0 mod 4.
-* The edges are the logic's 2 ns, because 5 ns edges through 1 kohm stopped ngspice on a time step
-* at ss_cold
-vcode32 dpm_mid 0 pulse(0 {vdd} {first+2u} 2n 2n {1u-2n} 4u 32)
-vcode96 dpm_source dpm_mid pulse(0 {vdd} {second+1u} 2n 2n {3u-2n} 4u 32)
+* Each pulse crosses mid-supply a whole number of slots apart, whatever its edge
+.param dpm_edge=2n
+vcode32 dpm_mid 0 pulse(0 {vdd} {first+2u} {dpm_edge} {dpm_edge} {1u-dpm_edge} 4u 32)
+vcode96 dpm_source dpm_mid pulse(0 {vdd} {second+1u} {dpm_edge} {dpm_edge} {3u-dpm_edge} 4u 32)
 rdpm dpm_source dpm_in 1k
 xbdpm dpm dpm_in vddd 0 sg13g2_buf_1
 
