@@ -60,10 +60,10 @@ column names the test or run that covers the fix, or the part that is not built 
      - vmid is still up to 70 mV off when the clamp opens after a large residue.
      - medium
      - The DAC's switched drain capacitance is held to 1.5 fF, and the model carries vmid.
-     - ``benches/blocks/dac_charge.sp`` measures the charge per transition with node 75 mV above and below dump:
-       0.12 to 0.13 fC at tt and ff_hot, above the 0.1 fC budget, so it stays listed.
-       ``benches/blocks/dac_ddpm.sp`` plays the DDPM sequences of codes 16, 64 and 112 (error at most 0.11 LSB).
-       The trial sequence at ss_cold and the model's DNL are not yet built.
+     - Rows ``charge_node_above``, ``charge_node_below`` and ``switched_drain`` of ``signoff/necia_dac.toml`` hold
+       the charge per transition on the extracted DAC within 0.1 fC at every corner (see P2).
+       ``benches/recovery.sp`` (``make recovery``, outside CI) runs a trial with a net 20 nA followed by a trial
+       at code 96 ± 0.1 LSB at ss_cold, and its results are in ``doc/runs.rst``. The model's DNL is not yet built.
    * - R8
      - CI time was not counted.
      - medium
@@ -85,3 +85,66 @@ column names the test or run that covers the fix, or the part that is not built 
      - ``sleep`` clears ``valid`` and ``ready`` at once, without a clock, and ``code`` holds until the next
        ``valid``. Only ``rst_n`` clears ``code``.
      - ``tests/logic/tb_reset.sv`` takes sleep during the ``valid`` pulse with the clock stopped.
+   * - F1
+     - The DAC ran 1.24 % high in every sign-off bench, because the bias widths were trimmed for a generator
+       that returned its 1 Gohm to ground.
+     - medium
+     - One description of the bench sources (``benches/sources.inc``) for every deck. The bias mirrors are exact
+       copies of their reference and the DAC's half-units are separate stacks, so the currents follow device
+       ratios. The generator's own share of the gain, (vdda − V(iref)) / 1 Gohm, is reported, not trimmed.
+     - Rows ``dac_gain_up``, ``dac_gain_down`` and ``dac_balance`` (``benches/blocks/iref_input.sp``) at every
+       corner, and ``make dc-inputs``: six inputs half an LSB inside codes between the test currents read the ideal
+       code at tt, with the analog error from −0.34 to +0.43 LSB (``doc/runs.rst``).
+   * - F2
+     - The locked test currents sit on code edges, so the code cannot show margin.
+     - medium
+     - The conversion bench prints ``analog_error_lsb`` from the last trial's residue on the nominal 10.6 pF.
+     - Known-answer tests in ``tests/measure/test_figures.tcl``, and the README's results table.
+   * - F3
+     - 12 of 200 offset samples stopped on a Newton limit cycle at a strobe fall.
+     - high
+     - The offset bench runs as a command bench (``benches/rerun.tcl offset``) that runs a stopped sample again
+       with a slower strobe fall, which leaves its offset unchanged to four digits.
+     - The row ``offset`` with all 200 samples, and ``tests/measure/test_rerun.tcl``.
+   * - F4
+     - ``iref`` sat 0.17 V below vdda at ss 1.0 V 0 C, too little for a PMOS-output generator.
+     - medium
+     - A long low-threshold diode cascode in place of the short cascodes, with no bias loop and so no start-up.
+     - Rows ``iref_headroom``, ``iref_headroom_mirror``, ``iref_feed_up`` and ``iref_feed_down``
+       (``benches/blocks/iref_input.sp``) at every corner, and the crossings (``make crossings``).
+   * - F5
+     - Wake-up was judged only at zero sensor current.
+     - medium
+     - The wake-up bench runs at −20, 0 and +20 nA, judges node and hold against the settled mid-rail at each
+       current, and prints the mid-rail's distance from vdd/2.
+     - The row ``wakeup`` at every corner.
+   * - F6
+     - The DAC sink fell 0.26 % at ss_cold and 0.75 % at ff 1.0 V 70 C with the node 0.26 V below vmid.
+     - low
+     - A short single-segment cascode in each half-unit halves the fall (0.12 % at ss_cold, 0.36 % at
+       ff 1.0 V 70 C on the extracted DAC). It acts only on large residues.
+     - ``benches/blocks/dac_current.sp`` and the crossing conversions of ``make crossings`` (``doc/runs.rst``).
+   * - P2
+     - Dummy switches cannot meet the charge budget, since the charge is switched drain capacitance.
+     - medium
+     - Switches beside the output cascodes in the middle of the row, drains shortened, no dummies.
+     - Rows ``charge_node_above``, ``charge_node_below`` and ``switched_drain`` of ``signoff/necia_dac.toml``
+       on the extracted DAC.
+   * - P3
+     - Gate tunnelling in the long stacks took 0.4 % at ff_hot, beyond a 0.25 % budget.
+     - medium
+     - Each current within ±0.6 % of I(iref)/5 and up within 0.25 % of down. Wider units lower the tunnelling
+       share to 0.16 to 0.25 %.
+     - Rows ``dac_gain_up``, ``dac_gain_down``, ``dac_balance``, and ``up_current`` and ``down_current`` of
+       ``signoff/necia_dac.toml``.
+   * - P4
+     - The CPU budget counted the schematic's devices, not the extracted core's.
+     - medium
+     - The first extracted tt conversion deck is timed, the whole CI is timed, and each circuit fault is aimed at
+       a short row (``first_trial`` for the swapped comparator, ``decision_window`` for the layout fault).
+     - ``doc/cpu_time.rst``.
+   * - Hold
+     - Over the MIM corners the hold sits 5.3 % above and 4.6 % below the node with the fixed 5 pF sensor.
+     - low
+     - None. No hold size does better than about ±5 %, and the effect is about 0.03 nA of kickback.
+     - Row ``hold_ratio`` of ``signoff/necia_integrator.toml`` at tt, with the ratio printed at every corner.

@@ -1,0 +1,161 @@
+Runs outside CI
+===============
+
+These runs are make targets on ``signoff/offline/necia_offline.toml``, or on ``signoff/necia.toml`` at other
+inputs than its rows. Every figure below comes from transistors, with the DAC, the integrator and the comparator
+extracted from their layouts (capacitance only) and the bias and mid-rail divider as schematics, unless a line
+says otherwise. Failures are listed with the passes.
+
+DC inputs between the test currents
+-----------------------------------
+
+``make dc-inputs`` converts six inputs half an LSB inside codes at tt. Each reads the ideal code
+floor(64 + iin / 0.3125 nA). The analog error comes from the last trial's residue, so it carries the generator's
+share of the gain (its 1 Gohm returned to vdda adds 0.72 % to the current entering ``iref`` at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (nA)
+     - ideal code
+     - code
+     - analog error (LSB)
+   * - −17.656
+     - 7
+     - 7
+     - +0.43
+   * - −10.781
+     - 29
+     - 29
+     - +0.26
+   * - −4.219
+     - 50
+     - 50
+     - +0.07
+   * - +2.344
+     - 71
+     - 71
+     - −0.03
+   * - +8.906
+     - 92
+     - 92
+     - −0.18
+   * - +17.969
+     - 121
+     - 121
+     - −0.34
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings that the specification's ranges allow:
+ss 1.32 V 0 C (``ss_cold_high``), ff 1.0 V 70 C (``ff_hot_low``), ss 1.0 V 0 C with bcs passives
+(``ss_cold_bcs``) and ff 1.32 V 70 C with wcs passives (``ff_hot_wcs``). No block stopped working or missed a
+row's limit there. The hold ratio misses the integrator's 5 % budget at every crossing, as it does at ss_cold and
+ff_hot, because the sensor's 5 pF does not follow the MIM corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - ``iref`` below vdda (V)
+     - 0.734
+     - 0.646
+     - 0.415
+     - 0.966
+   * - DAC up, down against I(iref)/5 (%)
+     - −0.02, +0.05
+     - −0.26, −0.18
+     - −0.07, −0.10
+     - −0.06, +0.12
+   * - DAC up against down (%)
+     - −0.07
+     - −0.08
+     - +0.03
+     - −0.18
+   * - bias wake-up to 1 % (us)
+     - 29.6
+     - 28.1
+     - 29.6
+     - 28.1
+   * - hold over node and sensor
+     - 1.053
+     - 0.954
+     - 0.954
+     - 1.053
+   * - R_on of the reset switches (kohm)
+     - 2.05
+     - 3.02
+     - 4.80
+     - 1.90
+   * - 1 mV decision, either sign (ns, window 499 ns)
+     - 16.1
+     - 18.1
+     - 30.8
+     - 12.8
+   * - wake-up, worst of −20, 0, +20 nA (us)
+     - 117.6
+     - 48.4
+     - 57.0
+     - 100.2
+
+The DAC sink falls most at ff 1.0 V 70 C with the node 0.26 V below vmid (0.36 % on the extracted DAC), so the
+conversions were run there and at ss 1.32 V 0 C. Every code is within the typical row's ±1 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - −15 nA
+     - 0 nA
+     - +15 nA
+   * - ff_hot_low
+     - 16 (analog +0.17 LSB)
+     - 63 (−0.00 LSB)
+     - 111 (−0.21 LSB)
+   * - ss_cold_high
+     - 16 (+0.42 LSB)
+     - 63 (−0.09 LSB)
+     - 111 (−0.44 LSB)
+
+The sink's fall moves no code.
+
+Decision after a full-scale residue
+-----------------------------------
+
+``make recovery`` runs a trial of code 32 against 10 nA (a net 20 nA, 240 mV of residue) and then a trial at
+code 96 with the input 0.1 LSB above or below that level, at ss_cold. On the present circuits every run of it
+stopped on ngspice's "Timestep too small" at a DDPM or clamp edge, at every trial start that the rerun bench tried,
+so the target gives no figure. Two earlier sets of runs gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - margin
+     - vmid at release against before
+     - residue of the second trial
+     - decision
+   * - first-cut bias and DAC, schematic
+     - −0.1 LSB
+     - +55.6 mV
+     - −2.37 mV
+     - below, right
+   * - first-cut bias and DAC, schematic
+     - +0.1 LSB
+     - +55.8 mV
+     - −1.63 mV
+     - below, wrong
+   * - present circuits, pd driven through 1 ohm instead of 1 kohm
+     - +0.1 LSB
+     - +57.9 mV
+     - −0.64 mV
+     - below, wrong
+
+The second trial's level reads 0.27 LSB low on the present circuits, of which about 0.19 LSB is the generator's
+share of the gain at code 96, so vmid's recovery moves the level by about 0.1 LSB. This is within the 0.2 to
+0.3 LSB that the plan expects, and the model must carry it.
