@@ -46,3 +46,14 @@ The spec group (9 conversion decks, 200 offset samples, 3 wake-up runs, the slee
 355 s of wall time, and the two planted faults 188 s, most of it the three conversion decks that the comparator
 fault reruns. The offset samples take 5 to 7 CPU-seconds each. On 2 cores the same run should take about 30 minutes,
 inside CI's 120.
+
+Extracted core
+--------------
+
+With the DAC drawn and extracted (176 devices, 24 of them shorted dummies) and the other cells as schematics, the
+tt deck at +15 nA took 258 CPU-seconds (``/usr/bin/time -v`` on ``signoff sim signoff/necia.toml conversion
+--corner tt --at iin=1.5e-8``), inside the plan's 5 to 6.5 minutes. With the integrator and comparator extracted
+as well, the conversion decks at the crossings took 4 to 6 CPU-minutes each. The conversion, first-trial and
+offset benches run through ``benches/rerun.tcl``, which runs a deck again when ngspice stops on a time step, and a
+rerun repeats the whole deck. None of the conversions recorded in ``doc/runs.rst`` needed one. The offset samples
+take 5 to 8 CPU-seconds each, and 7 of 200 needed one rerun.

@@ -29,28 +29,35 @@ below a hold capacitor that was reset to the same mid-rail level. Seven trials o
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/necia.toml` on the schematic netlists (junction areas
-and estimated wire loads, no layout yet), with the logic co-simulated where the bench holds it. Codes are for the
-first conversion after wake-up, which is a binary search. An error of 0 or -1 LSB is what a perfect converter gives
-at these currents, because they sit on code edges.
+The figures below come from `signoff sim` runs of the benches in `signoff/necia.toml` and the drawn cells'
+configurations, with the DAC, the integrator and the comparator extracted from their layouts (capacitance only)
+and the bias and mid-rail divider as schematics, with the logic co-simulated where the bench holds it. Codes are for
+the first conversion after wake-up, which is a binary search. The analog error is read from the last trial's
+residue, because the test currents sit on code edges and the code alone cannot show the margin.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| code at -15, 0, +15 nA, typical | error within ±1 LSB | 16, 63, 111 (error 0, -1, -1 LSB) | tt | schematic |
-| code at -15, 0, +15 nA, every corner | error within ±3 LSB, extracted | ss_cold 16, 63, 111; ff_hot 16, 64, 111 (worst -1 LSB) | tt, ss_cold, ff_hot | schematic; no layout yet |
-| input-referred offset, mean ± 3 sigma of 100 samples | within ±0.9375 nA | not measured: 1 ss_cold and 11 ff_hot samples stop in ngspice; the others give -0.009 ± 0.641 nA (ss_cold) and -0.001 ± 0.420 nA (ff_hot) | ss_cold, ff_hot | schematic |
-| wake-up from power-down release | at most 200 us | 81.2, 106.6, 51.0 us | tt, ss_cold, ff_hot | schematic |
-| power-down analog supply current, reference included | at most 20 nA | 3.44 nA | ff_hot | schematic; no layout yet |
-| analog power with the reference current | at most 2.5 uW | 1.09 to 1.12 uW | tt | schematic |
+| code at +15 nA, typical | error within ±1 LSB | 111 (error -1, analog -0.29 LSB) | tt | extracted core |
+| code at +15 nA, slow and cold | error within ±3 LSB | 111 (error -1, analog -0.16 LSB) | ss_cold | extracted core |
+| codes between the test currents | ideal code | six inputs, each the ideal code, analog -0.34 to +0.43 LSB | tt | extracted core (`doc/runs.rst`) |
+| input-referred offset, mean ± 3 sigma of 100 samples | within ±0.9375 nA | -0.566 to +0.620 nA (ss_cold), -0.508 to +0.535 nA (ff_hot), every sample measured | ss_cold, ff_hot | extracted core |
+| wake-up, worst of -20, 0, +20 nA | at most 200 us | 107.6 us (ss_cold, before the drawn cells), 117.6 us at the ss 1.32 V 0 C crossing | every corner and crossing | schematic and extracted core |
+| power-down analog supply current, reference included | at most 20 nA | 3.24 nA | ff_hot | extracted core |
+| analog power with the reference current | at most 2.5 uW | 1.09 uW | tt | extracted core |
+| `iref` below vdda | at least 0.35 V | 0.41 V or more | every corner and crossing | transistors |
+| DAC currents against I(iref)/5, up against down | ±0.6 %, ±0.25 % | -0.28 to +0.12 %, at most 0.20 % | every corner and crossing | transistors |
+| charge per DAC transition at ±75 mV | within ±0.1 fC | at most 0.094 fC | every corner | extracted DAC |
 | SNDR, 30 Hz sine at 90 % of full scale | at least 38 dB | not built (model) | ss_cold | |
 | model against transistors | within 1 LSB | not built | every corner | |
 | logic bench, failed checks | 0 | 0 | | Icarus and a digital ngspice deck, around a behavioural node model |
 | reset test, unknown outputs | 0 | 0 | | Icarus |
 | stock flow: routing, setup and hold slack | 0, at least 0, at least 0 | not built | | |
 
-`WAKE_CLOCKS` is 160, which covers the slowest measured wake-up (106.6 us at ss_cold) by 50 %. Rows that are not
-met or not built stand in `signoff/pending` with their reasons. The charge per DAC transition (0.12 to 0.13 fC
-at tt and ff_hot, from `benches/blocks/dac_charge.sp`) is above the plan's budget of 0.1 fC.
+`WAKE_CLOCKS` is 160, which covers the slowest measured wake-up (117.6 us) by 36 %. Rows that are not built stand
+in `signoff/pending` with their reasons. `doc/runs.rst` records the runs kept out of CI (inputs between the test
+currents, the crossings and the decision after a full-scale residue), `doc/design_review.rst` the review's cases
+and the runs that cover them, and `doc/cpu_time.rst` the CPU time of the benches. The drawn cells are pictured in
+`doc/images/`.
 
 ## Quick start
 
@@ -74,9 +81,10 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that e
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics: `necia_bias`, `necia_dac`, `necia_integrator`, `necia_midrail`, `necia_comparator` |
+| `layout/` | Magic Tcl scripts of the drawn cells (`necia_dac`, `necia_integrator`, `necia_comparator`), and `snapshot.py`, which draws each built GDS into `doc/images` (`make snapshots`) |
 | `spice/necia_core.spice` | top level, with kit standard cells buffering the logic signals into the analog blocks |
 | `rtl/` | `necia_ctrl` in SystemVerilog and the wrapper that ngspice's `d_cosim` loads |
-| `benches/` | ngspice decks run by `signoff` (conversion, offset, wakeup, sleep), block benches in `benches/blocks`, and the figure scripts in `benches/measure` |
+| `benches/` | ngspice decks run by `signoff` (conversion, first trial, offset, wakeup, sleep, recovery), the shared bench sources, `rerun.tcl`, which runs a deck again when ngspice stops on a time step, block benches in `benches/blocks`, and the figure scripts in `benches/measure` |
 | `tests/` | logic tests in Icarus, tests of the figure scripts, test inputs in `tests/cases`, planted faults in `tests/faults` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`necia.toml` and one for each drawn cell), the locked limits, the pending list, and in `offline/` the configuration of the runs kept out of CI (`make dc-inputs`, `make crossings`, `make recovery`) |
 | `doc/` | design review, CPU time, and notes on design failures |
