@@ -56,4 +56,4 @@ tt deck at +15 nA took 258 CPU-seconds (``/usr/bin/time -v`` on ``signoff sim si
 as well, the conversion decks at the crossings took 4 to 6 CPU-minutes each. The conversion, first-trial and
 offset benches run through ``benches/rerun.tcl``, which runs a deck again when ngspice stops on a time step, and a
 rerun repeats the whole deck. None of the conversions recorded in ``doc/runs.rst`` needed one. The offset samples
-take 5 to 8 CPU-seconds each, and 7 of 200 needed one rerun.
+take 5 to 8 CPU-seconds each, and in the last run of both corners 1 of 200 needed one rerun.
