@@ -41,7 +41,7 @@ residue, because the test currents sit on code edges and the code alone cannot s
 | code at +15 nA, slow and cold | error within ±3 LSB | 111 (error -1, analog -0.16 LSB) | ss_cold | extracted core |
 | codes between the test currents | ideal code | six inputs, each the ideal code, analog -0.34 to +0.43 LSB | tt | extracted core (`doc/runs.rst`) |
 | input-referred offset, mean ± 3 sigma of 100 samples | within ±0.9375 nA | -0.566 to +0.620 nA (ss_cold), -0.508 to +0.535 nA (ff_hot), every sample measured | ss_cold, ff_hot | extracted core |
-| wake-up, worst of -20, 0, +20 nA | at most 200 us | 107.6 us (ss_cold, before the drawn cells), 117.6 us at the ss 1.32 V 0 C crossing | every corner and crossing | schematic and extracted core |
+| wake-up, worst of -20, 0, +20 nA | at most 200 us | 110.4 us (ss_cold), 117.6 us at the ss 1.32 V 0 C crossing | every corner and crossing | schematic and extracted core |
 | power-down analog supply current, reference included | at most 20 nA | 3.24 nA | ff_hot | extracted core |
 | analog power with the reference current | at most 2.5 uW | 1.09 uW | tt | extracted core |
 | `iref` below vdda | at least 0.35 V | 0.41 V or more | every corner and crossing | transistors |
