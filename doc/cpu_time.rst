@@ -57,3 +57,10 @@ as well, the conversion decks at the crossings took 4 to 6 CPU-minutes each. The
 offset benches run through ``benches/rerun.tcl``, which runs a deck again when ngspice stops on a time step, and a
 rerun repeats the whole deck. None of the conversions recorded in ``doc/runs.rst`` needed one. The offset samples
 take 5 to 8 CPU-seconds each, and in the last run of both corners 1 of 200 needed one rerun.
+
+Whole CI
+--------
+
+``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 19.9 minutes of wall time and 74 CPU-minutes
+(``/usr/bin/time -v``), ending ``77 passed, 0 failed``. The spec group of ``signoff/necia.toml`` took 1,008 s of
+wall time and the two planted faults 82 s. On 2 cores the same run should take about 40 minutes, inside CI's 120.
