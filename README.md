@@ -29,16 +29,17 @@ below a hold capacitor that was reset to the same mid-rail level. Seven trials o
 
 ## Results
 
-The figures below come from `signoff sim` runs of the benches in `signoff/necia.toml` and the drawn cells'
-configurations, with the DAC, the integrator and the comparator extracted from their layouts (capacitance only)
-and the bias and mid-rail divider as schematics, with the logic co-simulated where the bench holds it. Codes are for
+The rows of `signoff/necia.toml` and of the drawn cells' configurations below come from one `.ci/run` on a clean
+clone (`signoff run` on each configuration), the reference-input and DAC rows included, and the other lines from
+the runs named in `doc/runs.rst`. They were simulated with the DAC, the integrator and the comparator extracted
+from their layouts (capacitance only) and the bias and mid-rail divider as schematics, with the logic co-simulated where the bench holds it. Codes are for
 the first conversion after wake-up, which is a binary search. The analog error is read from the last trial's
 residue, because the test currents sit on code edges and the code alone cannot show the margin.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| code at +15 nA, typical | error within ±1 LSB | 111 (error -1, analog -0.29 LSB) | tt | extracted core |
-| code at +15 nA, slow and cold | error within ±3 LSB | 111 (error -1, analog -0.16 LSB) | ss_cold | extracted core |
+| code at -15, 0, +15 nA, typical | error within ±1 LSB | 16, 64, 111 (analog +0.33, +0.02, -0.29 LSB) | tt | extracted core |
+| code at -15, 0, +15 nA, every corner | error within ±3 LSB | ss_cold 16, 64, 111; ff_hot 16, 63, 111 (analog error -0.51 to +0.41 LSB) | tt, ss_cold, ff_hot | extracted core |
 | codes between the test currents | ideal code | six inputs, each the ideal code, analog -0.34 to +0.43 LSB | tt | extracted core (`doc/runs.rst`) |
 | input-referred offset, mean ± 3 sigma of 100 samples | within ±0.9375 nA | -0.566 to +0.620 nA (ss_cold), -0.508 to +0.535 nA (ff_hot), every sample measured | ss_cold, ff_hot | extracted core |
 | wake-up, worst of -20, 0, +20 nA | at most 200 us | 110.4 us (ss_cold), 117.6 us at the ss 1.32 V 0 C crossing | every corner and crossing | schematic and extracted core |

@@ -17,4 +17,4 @@ Not yet proven. Every stop falls 1.5 ns into a strobe fall, 8.5 to 9 ns into a s
 
 ## Fix
 
-The bench is now a command bench (`benches/offset_run.tcl`) that runs `benches/offset.sp` on the sample's own header and netlist, and runs a sample that stopped on a time step again with a slower strobe fall (7, 10 and then 13 ns instead of 5 ns). The strobe falls after the comparator has decided and 15 ns before the clamp closes, so its slope cannot move the offset. On ff_hot samples 1 and 2, which run at once, falls of 7 and 10 ns gave the same V_os and DAC currents as 5 ns to at least four digits, and samples 74, 93, 97 and 98, which stopped at every edge placement, ran with a 7 ns fall. The bench prints `reruns` for each sample. The cause inside the simulator is not removed, so the same stop can appear in other benches (`conversion-timestep-ff-hot.md`).
+The bench is now a command bench (`benches/rerun.tcl offset`) that runs `benches/offset.sp` on the sample's own header and netlist, and runs a sample that stopped on a time step again with a slower strobe fall (7, 10 and then 13 ns instead of 5 ns). The strobe falls after the comparator has decided and 15 ns before the clamp closes, so its slope cannot move the offset. On ff_hot samples 1 and 2, which run at once, falls of 7 and 10 ns gave the same V_os and DAC currents as 5 ns to at least four digits, and samples 74, 93, 97 and 98, which stopped at every edge placement, ran with a 7 ns fall. The bench prints `reruns` for each sample. The cause inside the simulator is not removed, so the same stop can appear in other benches (`conversion-timestep-ff-hot.md`).
