@@ -9,7 +9,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
-LOGIC_MODELS := tests/logic/node_model.sv tests/logic/search_model.sv
+MODEL := model/necia_model.sv
+IDEAL_BLOCKS := model/ideal_blocks.txt
+LOGIC_MODELS := $(MODEL) tests/logic/search_model.sv
 
 all: netlists layout logic
 
@@ -49,10 +51,10 @@ $(BUILD)/logic/necia_ctrl_cosim.so: rtl/necia_ctrl_cosim.sv $(RTL)
 
 test-logic: $(LOGIC_TESTS:%=$(BUILD)/logic-tests/%.log)
 
-$(BUILD)/logic-tests/%.log: tests/logic/%.sv tests/logic/harness.svh $(LOGIC_MODELS) $(RTL)
+$(BUILD)/logic-tests/%.log: tests/logic/%.sv tests/logic/harness.svh $(LOGIC_MODELS) $(RTL) $(IDEAL_BLOCKS)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -I tests/logic -o $(BUILD)/logic-tests/$* $(RTL) $(LOGIC_MODELS) $<
-	vvp -n $(BUILD)/logic-tests/$* > $@.tmp
+	vvp -n $(BUILD)/logic-tests/$* +params=$(IDEAL_BLOCKS) > $@.tmp
 	mv $@.tmp $@
 	@grep -qE '^failures = [0-9]+$$' $@ || { echo "$@: no failures figure" >&2; exit 1; }
 

@@ -7,8 +7,14 @@
   logic pd, clamp, dpm, strobe, iref_en, valid, ready;
   logic [6:0] code;
 
-  necia_ctrl dut (.*);
-  node_model node (.clk, .clamp, .dpm, .strobe, .comp);
+  necia_model converter (.clk, .rst_n, .sleep, .iref_en, .code, .valid, .ready);
+
+  // the control logic's pins into the analog blocks
+  assign pd = converter.pd;
+  assign clamp = converter.clamp;
+  assign dpm = converter.dpm;
+  assign strobe = converter.strobe;
+  assign comp = converter.comp;
 
   always #500 clk = ~clk;
 

@@ -22,7 +22,7 @@ module tb_ramp;
 
   always @(posedge clk)
     if (ramp_start >= 0.0)
-      node.iin_na = (input_code($realtime) - 64.0) * LSB_NA;
+      converter.sensor_dc = (input_code($realtime) - 64.0) * LSB_NA * 1e-9;
 
   // every trial has exactly 128 slots, and dpm never moves while clamped
   integer slots = 0;

@@ -12,8 +12,14 @@ module tb_reset;
   logic pd, clamp, dpm, strobe, iref_en, valid, ready;
   logic [6:0] code;
 
-  necia_ctrl #(.WAKE_CLOCKS(WAKE_CLOCKS)) dut (.*);
-  node_model node (.clk, .clamp, .dpm, .strobe, .comp);
+  necia_model #(.WAKE_CLOCKS(WAKE_CLOCKS)) converter (.clk, .rst_n, .sleep, .iref_en, .code, .valid, .ready);
+
+  // the control logic's pins into the analog blocks
+  assign pd = converter.pd;
+  assign clamp = converter.clamp;
+  assign dpm = converter.dpm;
+  assign strobe = converter.strobe;
+  assign comp = converter.comp;
 
   always #500 if (running_clock) clk = ~clk;
 
@@ -99,7 +105,7 @@ module tb_reset;
     expect_wake("reset release");
 
     // a reading survives sleep taken during its valid pulse, with the clock stopped
-    node.iin_na = 7.3;
+    converter.sensor_dc = 7.3e-9;
     wait_valid(reading);
     wait_valid(reading);
     #100 sleep = 1'b1;
@@ -127,7 +133,7 @@ module tb_reset;
     @(posedge clk);
     #700 sleep = 1'b0;
     expect_wake("sleep release");
-    node.iin_na = -11.1;
+    converter.sensor_dc = -11.1e-9;
     wait_valid(held);
     if (held !== 7'd28) fail($sformatf("first code after wake %0d, expected 28", held));
 

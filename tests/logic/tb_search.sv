@@ -20,7 +20,7 @@ module tb_search;
 
   always @(posedge clk)
     if (sine_hz != 0.0)
-      node.iin_na = sine_at($realtime);
+      converter.sensor_dc = sine_at($realtime) * 1e-9;
 
   // each trial's ddpm sequence, read back as the trial code it carries
   integer slots = 0;
@@ -111,7 +111,7 @@ module tb_search;
   task automatic hold_dc(input real current_na, input integer count, input string what);
     integer value;
     integer ideal;
-    node.iin_na = current_na;
+    converter.sensor_dc = current_na * 1e-9;
     ideal = $floor(64.0 + current_na / LSB_NA);
     if (ideal < 0) ideal = 0;
     if (ideal > 127) ideal = 127;
@@ -133,7 +133,7 @@ module tb_search;
     @(posedge ready);
 
     // first conversion after wake-up is binary and exact
-    node.iin_na = 15.1;
+    converter.sensor_dc = 15.1e-9;
     next_code(value);
     if (value != 112 || !last_binary)
       fail($sformatf("first conversion gave %0d, binary %0d", value, last_binary));
@@ -167,10 +167,10 @@ module tb_search;
     // full-scale steps: the conversion that lost the input gives no code, and
     // the first code after the step is already the binary one
     fallbacks_before = model.fallbacks;
-    node.iin_na = -19.9;
+    converter.sensor_dc = -19.9e-9;
     next_code(value);
     if (value != 0) fail($sformatf("first code after a full-scale step down %0d, not 0", value));
-    node.iin_na = 19.9;
+    converter.sensor_dc = 19.9e-9;
     next_code(value);
     if (value != 127) fail($sformatf("first code after a full-scale step up %0d, not 127", value));
     if (model.fallbacks != fallbacks_before + 2)
