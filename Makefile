@@ -5,7 +5,7 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout snapshots logic test-logic logic-bench test check convert dc-inputs recovery crossings clean
+.PHONY: all netlists layout snapshots logic test-logic logic-bench test check convert dc-inputs recovery crossings model-records clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
@@ -105,6 +105,14 @@ crossings: all
 
 recovery: all
 	signoff sim $(OFFLINE) recovery --corner ss_cold --at margin=0.1,-0.1 -j 2 --out $(BUILD)/runs/recovery
+
+# the model's longer records at each corner; the plots take the slow corner's
+MODEL_RECORDS := $(BUILD)/runs/model-records
+
+model-records: all
+	signoff sim $(OFFLINE) model_records --corner ss_cold,tt,ff_hot -j $(JOBS) --out $(MODEL_RECORDS)
+	@mkdir -p $(BUILD)/records
+	cp $(addprefix $(MODEL_RECORDS)/spec/model_records/ss_cold/,model_ramp.txt model_linearity.txt model_sine.txt) $(BUILD)/records/
 
 clean:
 	rm -rf $(BUILD)

@@ -152,10 +152,68 @@ proc model::agreement {} {
   figures::print [dict merge [dict create diff_lsb [expr {abs($worst)}] diff_signed_lsb $worst reruns $reruns] $figures]
 }
 
+# longer records than the bench holds: a ramp of 64 conversions a code, sines at three
+# frequencies and three amplitudes, and the search alone on ideal blocks
+proc model::records {} {
+  variable root
+  set folder [environment]
+  cd $folder
+  set parameters [characterise::run $folder]
+  set program [compile $folder]
+  set ideal [file join $root model ideal_blocks.txt]
+  set figures {}
+  set sines {
+    sine_f3 {cycles 3 amplitude 18e-9} sine_f10 {cycles 10 amplitude 18e-9}
+    sine_f30 {cycles 29 amplitude 18e-9} sine_a50 {cycles 29 amplitude 10e-9}
+    sine_a10 {cycles 29 amplitude 2e-9}
+  }
+  dict for {name settings} $sines {
+    set result [record $program $parameters $name [dict merge {mode sine conversions 1024 skip 32} $settings]]
+    dict set figures ${name}_sndr_db [record::sndr [dict get $result codes] [dict get $settings cycles]]
+    dict set figures ${name}_lost [dict get $result lost]
+  }
+  set result [record $program $ideal sine_ideal {mode sine conversions 1024 skip 32 cycles 29 amplitude 18e-9}]
+  dict set figures sine_ideal_sndr_db [record::sndr [dict get $result codes] 29]
+  dict set figures sine_ideal_lost [dict get $result lost]
+
+  set ramp [record $program $parameters ramp_fine {mode ramp conversions 8400 skip 8}]
+  set linearity [record::linearity [dict get $ramp codes]]
+  dict set figures dnl_lsb [dict get $linearity dnl_lsb]
+  dict set figures inl_lsb [dict get $linearity inl_lsb]
+
+  # the plots' files
+  set channel [open [file join $folder model_ramp.txt] w]
+  puts $channel "# model ramp, [file tail $parameters] characterised in this run"
+  foreach input [dict get $ramp inputs] code [dict get $ramp codes] {
+    puts $channel "$input $code"
+  }
+  close $channel
+  set channel [open [file join $folder model_linearity.txt] w]
+  puts $channel "# code dnl_lsb inl_lsb, from the model ramp of 64 conversions a code"
+  set code 1
+  foreach step [dict get $linearity dnl] level [dict get $linearity inl] {
+    puts $channel [format "%d %.4f %.4f" $code $step $level]
+    incr code
+  }
+  close $channel
+  set sine [record::read [file join $folder sine_f30.txt]]
+  set channel [open [file join $folder model_sine.txt] w]
+  puts $channel "# frequency_hz = [dict get $sine settings frequency_hz]"
+  puts $channel "# sample_rate_hz = [dict get $sine settings sample_rate_hz]"
+  puts $channel "# sndr_db = [format %.2f [dict get $figures sine_f30_sndr_db]]"
+  set index 0
+  foreach code [dict get $sine codes] {
+    puts $channel "$index $code"
+    incr index
+  }
+  close $channel
+  figures::print [dict merge $figures [parameter_figures $parameters]]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-  set commands {model model::bench agreement model::agreement}
+  set commands {model model::bench agreement model::agreement records model::records}
   if {[llength $argv] != 1 || ![dict exists $commands [lindex $argv 0]]} {
-    puts stderr "usage: model.tcl model|agreement"
+    puts stderr "usage: model.tcl model|agreement|records"
     exit 1
   }
   if {[catch {[dict get $commands [lindex $argv 0]]} message]} {
