@@ -20,6 +20,10 @@ namespace eval rerun {
       deck benches/conversion.sp output conversion.txt figures figures::conversion
       parameter clock_edge values {5n 6n 7n 8n}
     }
+    conversion_waves {
+      deck benches/records/conversion_waves.sp output conversion.txt figures figures::conversion
+      parameter clock_edge values {5n 6n 7n 8n}
+    }
     first_trial {
       deck benches/first_trial.sp output first_trial.txt figures figures::first_trial
       parameter clock_edge values {5n 6n 7n 8n}
