@@ -5,7 +5,8 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout snapshots logic test-logic logic-bench test check convert dc-inputs recovery crossings clean
+.PHONY: all netlists layout snapshots logic test-logic logic-bench test check convert dc-inputs recovery crossings \
+  records plots datasheet-plots test-plots clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
@@ -103,6 +104,55 @@ crossings: all
 
 recovery: all
 	signoff sim $(OFFLINE) recovery --corner ss_cold --at margin=0.1,-0.1 -j 2 --out $(BUILD)/runs/recovery
+
+# transistor records for the datasheet's plots, each headed by its run, corner, figures and schematic cells
+RECORDS := $(BUILD)/records
+RECORD_IIN := 1.5e-8
+CONVERSION_RUN := signoff sim $(OFFLINE) conversion_waves --corner tt --at iin=$(RECORD_IIN) -j 1 --out $(RECORDS)/conversion
+WAKEUP_RUN := signoff sim $(OFFLINE) wakeup_waves --corner tt,ss_cold -j 2 --out $(RECORDS)/wakeup
+
+# $(call record,LOG,RUN VARIABLE,WAVES,FIGURES PREFIX,CORNER,OUTPUT,EXTRA COMMENT)
+# The cells simulated as schematics are read from the last line that signoff sim prints, so a
+# change in its wording stops the target rather than leaving the plots without their netlist.
+define record
+	test -s $(3) || { echo "$(3): no waveforms" >&2; exit 1; }
+	grep -q '^$(4): ' $(1) || { echo "$(1): no figures of $(4)" >&2; exit 1; }
+	{ echo '# run = $($(2))'; echo '# corner = $(5)'; $(if $(7),echo '# $(7)';) \
+	  sed -n 's/^$(4): /# figures = /p' $(1); \
+	  sed -n -e 's/^Not a sign-off\. Schematic of \(.*\); runs in .*/# schematic = \1/p' \
+	    -e 's/^Not a sign-off\. Configured netlists; runs in .*/# schematic = none/p' $(1); \
+	  cat $(3); } > $(6).tmp
+	grep -q '^# schematic = ' $(6).tmp || { echo "$(1): no line naming the schematic cells" >&2; exit 1; }
+	mv $(6).tmp $(6)
+endef
+
+records: all
+	@mkdir -p $(RECORDS)
+	$(CONVERSION_RUN) > $(RECORDS)/conversion.log 2>&1 || { cat $(RECORDS)/conversion.log; exit 1; }
+	@cat $(RECORDS)/conversion.log
+	$(call record,$(RECORDS)/conversion.log,CONVERSION_RUN,$(RECORDS)/conversion/spec/conversion_waves/tt_*/conversion_waves.txt,conversion_waves tt[^:]*,tt,$(RECORDS)/conversion_tt.txt,iin = $(RECORD_IIN))
+	$(WAKEUP_RUN) > $(RECORDS)/wakeup.log 2>&1 || { cat $(RECORDS)/wakeup.log; exit 1; }
+	@cat $(RECORDS)/wakeup.log
+	$(call record,$(RECORDS)/wakeup.log,WAKEUP_RUN,$(RECORDS)/wakeup/spec/wakeup_waves/tt/wakeup_waves.txt,wakeup_waves tt,tt,$(RECORDS)/wakeup_tt.txt)
+	$(call record,$(RECORDS)/wakeup.log,WAKEUP_RUN,$(RECORDS)/wakeup/spec/wakeup_waves/ss_cold/wakeup_waves.txt,wakeup_waves ss_cold,ss_cold,$(RECORDS)/wakeup_ss_cold.txt)
+
+# datasheet plots in doc/images from what build/records holds; PLOTS names some of them
+VENV := $(BUILD)/venv
+PLOT_SCRIPT := $(VENV)/bin/python doc/plots/datasheet_plots.py --records $(RECORDS) --images doc/images
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib numpy
+	touch $@
+
+plots: $(VENV)/installed
+	$(PLOT_SCRIPT) $(PLOTS)
+
+datasheet-plots: records model-records $(VENV)/installed
+	$(PLOT_SCRIPT)
+
+test-plots: $(VENV)/installed
+	$(VENV)/bin/python -m unittest discover -s tests/plots -v
 
 clean:
 	rm -rf $(BUILD)
