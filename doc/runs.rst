@@ -159,3 +159,34 @@ so the target gives no figure. Two earlier sets of runs gave these figures:
 The second trial's level reads 0.27 LSB low on the present circuits, of which about 0.19 LSB is the generator's
 share of the gain at code 96, so vmid's recovery moves the level by about 0.1 LSB. This is within the 0.2 to
 0.3 LSB that the plan expects, and the model must carry it.
+
+Records for the datasheet's plots
+---------------------------------
+
+``make records`` runs ``conversion_waves`` (one conversion at +15 nA, tt) and ``wakeup_waves`` (the wake-up at
+0 nA, tt and ss_cold) and writes their waveforms into ``build/records``, each file headed by the run, the corner,
+the bench's figures and the cells simulated as schematics. The conversion deck is the conversion bench with more
+nodes saved, and it runs through ``benches/rerun.tcl`` in the same way. ``make plots`` draws ``conversion.png``
+and ``wakeup.png`` in ``doc/images`` from them. The CPU times below are ``/usr/bin/time`` on ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - corner
+     - figures
+     - CPU time
+   * - ``conversion_waves``, +15 nA
+     - tt
+     - code 111 (analog −0.29 LSB), 1.09 uW, no rerun
+     - 271 s
+   * - ``wakeup_waves``, 0 nA
+     - tt
+     - vmid 0.598 V and ibn 100.7 nA at 400 us after release
+     - 11 s
+   * - ``wakeup_waves``, 0 nA
+     - ss_cold
+     - vmid 0.498 V and ibn 100.4 nA at 400 us after release
+     - 11 s
+
+The whole target took 4.8 minutes of wall time, with at most 2 cores in use.

@@ -57,8 +57,8 @@ residue, because the test currents sit on code edges and the code alone cannot s
 `WAKE_CLOCKS` is 160, which covers the slowest measured wake-up (117.6 us) by 36 %. Rows that are not built stand
 in `signoff/pending` with their reasons. `doc/runs.rst` records the runs kept out of CI (inputs between the test
 currents, the crossings and the decision after a full-scale residue), `doc/design_review.rst` the review's cases
-and the runs that cover them, and `doc/cpu_time.rst` the CPU time of the benches. The drawn cells are pictured in
-`doc/images/`.
+and the runs that cover them, and `doc/cpu_time.rst` the CPU time of the benches. The drawn cells and the datasheet's
+plots are in `doc/images/`.
 
 ## Quick start
 
@@ -85,7 +85,7 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that e
 | `layout/` | Magic Tcl scripts of the drawn cells (`necia_dac`, `necia_integrator`, `necia_comparator`), and `snapshot.py`, which draws each built GDS into `doc/images` (`make snapshots`) |
 | `spice/necia_core.spice` | top level, with kit standard cells buffering the logic signals into the analog blocks |
 | `rtl/` | `necia_ctrl` in SystemVerilog and the wrapper that ngspice's `d_cosim` loads |
-| `benches/` | ngspice decks run by `signoff` (conversion, first trial, offset, wakeup, sleep, recovery), the shared bench sources, `rerun.tcl`, which runs a deck again when ngspice stops on a time step, block benches in `benches/blocks`, and the figure scripts in `benches/measure` |
-| `tests/` | logic tests in Icarus, tests of the figure scripts, test inputs in `tests/cases`, planted faults in `tests/faults` |
-| `signoff/` | the sign-off configurations (`necia.toml` and one for each drawn cell), the locked limits, the pending list, and in `offline/` the configuration of the runs kept out of CI (`make dc-inputs`, `make crossings`, `make recovery`) |
-| `doc/` | design review, CPU time, and notes on design failures |
+| `benches/` | ngspice decks run by `signoff` (conversion, first trial, offset, wakeup, sleep, recovery), the decks in `benches/records` that write waveforms for the datasheet's plots, the shared bench sources, `rerun.tcl`, which runs a deck again when ngspice stops on a time step, block benches in `benches/blocks`, and the figure scripts in `benches/measure` |
+| `tests/` | logic tests in Icarus, tests of the figure scripts and of the plot script (`make test-plots`), test inputs in `tests/cases`, planted faults in `tests/faults` |
+| `signoff/` | the sign-off configurations (`necia.toml` and one for each drawn cell), the locked limits, the pending list, and in `offline/` the configuration of the runs kept out of CI (`make dc-inputs`, `make crossings`, `make recovery`, `make records`) |
+| `doc/` | design review, CPU time, notes on design failures, and `plots/datasheet_plots.py`, which draws the datasheet's plots into `doc/images` from the records (`make datasheet-plots`, or `make plots` from the records already built) |
