@@ -182,13 +182,19 @@ proc model::records {} {
   dict set figures inl_lsb [dict get $linearity inl_lsb]
 
   # the plots' files
+  if {![info exists ::env(SIGNOFF_CORNER)]} {
+    error "SIGNOFF_CORNER is not set"
+  }
+  set corner "# corner = $::env(SIGNOFF_CORNER)"
   set channel [open [file join $folder model_ramp.txt] w]
-  puts $channel "# model ramp, [file tail $parameters] characterised in this run"
+  puts $channel $corner
+  puts $channel "# input_na code, model ramp of 64 conversions a code on blocks characterised in the same run"
   foreach input [dict get $ramp inputs] code [dict get $ramp codes] {
     puts $channel "$input $code"
   }
   close $channel
   set channel [open [file join $folder model_linearity.txt] w]
+  puts $channel $corner
   puts $channel "# code dnl_lsb inl_lsb, from the model ramp of 64 conversions a code"
   set code 1
   foreach step [dict get $linearity dnl] level [dict get $linearity inl] {
@@ -198,6 +204,7 @@ proc model::records {} {
   close $channel
   set sine [record::read [file join $folder sine_f30.txt]]
   set channel [open [file join $folder model_sine.txt] w]
+  puts $channel $corner
   puts $channel "# frequency_hz = [dict get $sine settings frequency_hz]"
   puts $channel "# sample_rate_hz = [dict get $sine settings sample_rate_hz]"
   puts $channel "# sndr_db = [format %.2f [dict get $figures sine_f30_sndr_db]]"
