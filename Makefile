@@ -5,7 +5,7 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout snapshots logic test-logic logic-bench test check convert dc-inputs recovery crossings clean
+.PHONY: all netlists layout snapshots logic test-logic logic-bench flow-bench test check convert dc-inputs recovery crossings clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
@@ -68,6 +68,10 @@ $(BUILD)/logic-tests/cosim_pins.log: tests/logic/cosim_pins.sp spice/necia_ctrl.
 logic-bench: $(LOGIC_TESTS:%=$(BUILD)/logic-tests/%.log) $(BUILD)/logic-tests/cosim_pins.log
 	@for log in $^; do grep -E '^failures = [0-9]+$$' $$log || { echo "$$log: no failures figure" >&2; exit 1; }; done
 	@grep -E '^unknown_outputs = [0-9]+$$' $(BUILD)/logic-tests/tb_reset.log || { echo "tb_reset printed no unknown_outputs" >&2; exit 1; }
+
+# the logic through the stock OpenROAD flow from clean, into build/flow, and the figures of its reports
+flow-bench:
+	@sh flow/run.sh
 
 test: test-logic
 	for test in tests/measure/test_*.tcl; do tclsh $$test || exit 1; done
