@@ -64,3 +64,10 @@ Whole CI
 ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 19.9 minutes of wall time and 74 CPU-minutes
 (``/usr/bin/time -v``), ending ``77 passed, 0 failed``. The spec group of ``signoff/necia.toml`` took 1,008 s of
 wall time and the two planted faults 82 s. On 2 cores the same run should take about 40 minutes, inside CI's 120.
+
+Flow bench
+----------
+
+One ``make -s flow-bench`` (``signoff sim signoff/necia.toml flow``) took 255 CPU-seconds of user time and 13 of
+system time, and 2 minutes 50 seconds of wall time with the flow's ``NUM_CORES`` at 2 (``/usr/bin/time -v``).
+Detailed routing takes about three quarters of the CPU time. The whole CI above was timed before this bench was added.

@@ -49,8 +49,8 @@ column names the test or run that covers the fix, or the part that is not built 
      - ``sleep`` and ``rst_n`` assert ``pd`` and ``clamp`` without a clock, and are released through
        two-flip-flop synchronisers.
      - ``tests/logic/tb_reset.sv`` stops the clock after ``sleep`` rises, releases ``rst_n`` and ``sleep`` at
-       seven phases of the clock and counts unknown outputs (row ``logic_reset``). The flow's recovery and
-       removal slack is not yet built.
+       seven phases of the clock and counts unknown outputs (row ``logic_reset``). The flow bench times the
+       release of ``rst_n`` and ``sleep`` for recovery and removal at both Liberty corners (``doc/flow.rst``).
    * - R6
      - The comparator had no defined state in power-down.
      - medium

@@ -52,7 +52,7 @@ residue, because the test currents sit on code edges and the code alone cannot s
 | model against transistors | within 1 LSB | not built | every corner | |
 | logic bench, failed checks | 0 | 0 | | Icarus and a digital ngspice deck, around a behavioural node model |
 | reset test, unknown outputs | 0 | 0 | | Icarus |
-| stock flow: routing, setup and hold slack | 0, at least 0, at least 0 | not built | | |
+| stock flow: routing violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 18.664 ns, 0.116 ns | | slow and fast sg13g2_stdcell Liberty with a 5 % derate, one `signoff sim` of the bench `flow` (`doc/flow.rst`) |
 
 `WAKE_CLOCKS` is 160, which covers the slowest measured wake-up (117.6 us) by 36 %. Rows that are not built stand
 in `signoff/pending` with their reasons. `doc/runs.rst` records the runs kept out of CI (inputs between the test
@@ -72,7 +72,8 @@ typical corner, on transistors with the logic co-simulated, and prints the code 
 ```
 
 The project needs these tools on the machine: ngspice 45 with the kit's OSDI models, xschem, Verilator (through
-ngspice's `vlnggen`), Icarus Verilog, tclsh and the IHP SG13G2 PDK under `$PDK_ROOT`. It also needs `signoff`,
+ngspice's `vlnggen`), Icarus Verilog, tclsh, the IHP SG13G2 PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`) with yosys, OpenROAD and KLayout. It also needs `signoff`,
 the sign-off tool, which runs the benches at every corner and judges each figure against the specification. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which `make check` prints.
@@ -85,7 +86,8 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that e
 | `layout/` | Magic Tcl scripts of the drawn cells (`necia_dac`, `necia_integrator`, `necia_comparator`), and `snapshot.py`, which draws each built GDS into `doc/images` (`make snapshots`) |
 | `spice/necia_core.spice` | top level, with kit standard cells buffering the logic signals into the analog blocks |
 | `rtl/` | `necia_ctrl` in SystemVerilog and the wrapper that ngspice's `d_cosim` loads |
+| `flow/` | the stock OpenROAD flow of `necia_ctrl`: configuration, SDC, hook scripts, the figure script and the 1.0 V delay deck (`make -s flow-bench`, `doc/flow.rst`) |
 | `benches/` | ngspice decks run by `signoff` (conversion, first trial, offset, wakeup, sleep, recovery), the shared bench sources, `rerun.tcl`, which runs a deck again when ngspice stops on a time step, block benches in `benches/blocks`, and the figure scripts in `benches/measure` |
 | `tests/` | logic tests in Icarus, tests of the figure scripts, test inputs in `tests/cases`, planted faults in `tests/faults` |
 | `signoff/` | the sign-off configurations (`necia.toml` and one for each drawn cell), the locked limits, the pending list, and in `offline/` the configuration of the runs kept out of CI (`make dc-inputs`, `make crossings`, `make recovery`) |
-| `doc/` | design review, CPU time, and notes on design failures |
+| `doc/` | design review, CPU time, the logic flow, and notes on design failures |
