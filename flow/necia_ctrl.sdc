@@ -1,5 +1,6 @@
 source /opt/signoff/sdc.tcl
 
+# clock, propagated once the tree is built
 set period 1000.0
 
 create_clock -name clk -period $period [get_ports clk]
@@ -19,6 +20,8 @@ set_load 0.0075 [get_ports {dpm strobe iref_en}]
 set_load 0.0106 [get_ports {pd clamp}]
 set_load 0.010 [get_ports {code[*] valid ready}]
 
+# port budgets count from the registers' mean clock arrival, which is the clock
+# itself until the tree is built
 set outside [at_mean_arrival clk]
 
 # comp is launched by the strobe, whose 20 ns budget comes first, and the
