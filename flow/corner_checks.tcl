@@ -1,4 +1,3 @@
-# worst path of each check at each corner, in sections that flow/figures.tcl reads
 proc start_report {path} {
   set channel [open $path w]
   close $channel
@@ -10,6 +9,7 @@ proc start_section {path title} {
   close $channel
 }
 
+# worst path of each check at each corner, in sections that flow/figures.tcl reads
 set report [file join $::env(REPORTS_DIR) necia_corners.rpt]
 start_report $report
 foreach corner $::env(CORNERS) {
