@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 # every input comes through an sg13g2_buf_1 of necia_core
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 
-# loads: one sg13g2_buf_1 input (2.4 fF at most) and 5 fF of wire; pd and clamp
+# loads: one sg13g2_buf_1 input (2.5 fF at most) and 5 fF of wire; pd and clamp
 # also feed the sg13g2_inv_1 (3.1 fF) that makes their complement; 10 fF at the host
 set_load 0.0075 [get_ports {dpm strobe iref_en}]
 set_load 0.0106 [get_ports {pd clamp}]
