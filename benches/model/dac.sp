@@ -1,0 +1,139 @@
+* necia_dac for the model: currents and slopes at vmid, port capacitances, charge per dpm transition
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/sources.inc
+
+* the dpm edges move together on a rerun, with every window
+.param dpm_delay=0
+.param rise_at={2u+dpm_delay} fall_at={6u+dpm_delay} stop_at={10u+dpm_delay}
+.param swing=0.1 offset=75m
+.csparam supply={vdd} rise_at={rise_at} fall_at={fall_at} stop_at={stop_at} swing={swing} offset={offset}
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* logic levels through kit buffers on vddd, bench edges through 1 kohm
+vpd pd_in 0 0
+xbpd pd pd_in vddd 0 sg13g2_buf_1
+xipd pd_b pd_in vddd 0 sg13g2_inv_1
+
+* dpm is low in the dc sweeps unless altered; in the transient it rises and falls once
+vdpm dpm_source 0 dc 0 pwl(0 0 {rise_at} 0 {rise_at+5n} {vdd} {fall_at} {vdd} {fall_at+5n} 0)
+rdpm dpm_source dpm_in 1k
+xbdpm dpm dpm_in vddd 0 sg13g2_buf_1
+
+* reference, bias and the mid-rail that the dump returns to
+venable iref_en 0 {vdd}
+xreference vdda iref iref_en bench_reference
+xbias vdda 0 iref pd pd_b ibn ibp vcasn vcasp necia_bias
+xmid vdda 0 pd vmid necia_midrail
+xdac vdda 0 ibn ibp vcasn vcasp dpm pd pd_b node dump necia_dac
+
+* node held at vmid plus an offset. vnode carries the current that the dac drives into the
+* node, vdump the current from the dump into vmid
+enode node node_offset vmid 0 1
+vnode node_offset 0 dc 0 ac 0
+vdump dump vmid dc 0 ac 0
+
+* The node charge is integrated on 1 pF by the simulator's own method, because the trapezoid
+* of meas integ over gear's steps moved an edge's charge by up to 0.03 fC. The .ic starts it
+* at zero, and its resistor is 1 Mohm in the dc analyses and 1e15 ohm in the transients
+fcharge 0 charge vnode 1
+ccharge charge 0 1p
+rcharge charge 0 1meg
+.ic v(charge)=0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* results are kept in the constant plot, since each analysis makes a new one
+let up_low = 0
+let up_mid = 0
+let up_high = 0
+let down_low = 0
+let down_mid = 0
+let down_high = 0
+let node_port_up = 0
+let node_port_down = 0
+let dump_port_up = 0
+let dump_port_down = 0
+let charges = vector(4)
+let k = 0
+let below = -offset
+let omega = 2 * pi * 10k
+
+* source on node, sink on dump, node swept about vmid
+let low = -swing
+dc vnode $&low $&swing $&swing
+let up_low = i(vnode)[0]
+let up_mid = i(vnode)[1]
+let up_high = i(vnode)[2]
+
+* port capacitances, from the current at 10 kHz with 1 V on node and then on dump
+alter vnode acmag = 1
+ac lin 1 10k 10k
+let node_port_up = -imag(i(vnode)) / omega
+alter vnode acmag = 0
+alter vdump acmag = 1
+ac lin 1 10k 10k
+let dump_port_up = -imag(i(vdump)) / omega
+alter vdump acmag = 0
+
+* sink on node, source on dump
+alter vdpm dc = $&supply
+dc vnode $&low $&swing $&swing
+let down_low = -i(vnode)[0]
+let down_mid = -i(vnode)[1]
+let down_high = -i(vnode)[2]
+alter vnode acmag = 1
+ac lin 1 10k 10k
+let node_port_down = -imag(i(vnode)) / omega
+alter vnode acmag = 0
+alter vdump acmag = 1
+ac lin 1 10k 10k
+let dump_port_down = -imag(i(vdump)) / omega
+alter vdump acmag = 0
+alter vdpm dc = 0
+
+* Each edge's charge is taken from 0.2 us before to 2 us after it, less the settled currents
+* either side, each the mean over the 1.6 us before the window or after it. The node sits above
+* vmid by the offset and then below it
+alter rcharge = 1e15
+foreach level $&offset $&below
+  alter vnode dc = $level
+  save v(charge)
+  tran 2n $&stop_at 0 5n
+  let charge = v(charge) * 1p
+  let up_from = rise_at - 1.8u
+  let rise_before = rise_at - 0.2u
+  let rise_settled = rise_at + 2u
+  let down_from = fall_at - 1.8u
+  let down_to = fall_at - 0.2u
+  let fall_before = fall_at - 0.2u
+  let fall_settled = fall_at + 2u
+  let up_to = fall_settled + 1.6u
+  meas tran at_up_from find charge at=$&up_from
+  meas tran at_rise_before find charge at=$&rise_before
+  meas tran at_rise_settled find charge at=$&rise_settled
+  meas tran at_down_from find charge at=$&down_from
+  meas tran at_down_to find charge at=$&down_to
+  meas tran at_fall_before find charge at=$&fall_before
+  meas tran at_fall_settled find charge at=$&fall_settled
+  meas tran at_up_to find charge at=$&up_to
+  let up_before = (at_rise_before - at_up_from) / 1.6u
+  let down_after = (at_down_to - at_down_from) / 1.6u
+  let up_after = (at_up_to - at_fall_settled) / 1.6u
+  let charges[k] = at_rise_settled - at_rise_before - up_before * 0.2u - down_after * 2u
+  let charges[k+1] = at_fall_settled - at_fall_before - down_after * 0.2u - up_after * 2u
+  let k = k + 2
+end
+
+setplot const
+let rise_above = charges[0]
+let fall_above = charges[1]
+let rise_below = charges[2]
+let fall_below = charges[3]
+print up_low up_mid up_high down_low down_mid down_high node_port_up node_port_down dump_port_up dump_port_down rise_above fall_above rise_below fall_below swing offset supply > dac.txt
+.endc
+.end
