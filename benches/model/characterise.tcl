@@ -122,11 +122,15 @@ proc characterise::capacitance {before high low charge} {
   return [expr {2 * $charge / $swing}]
 }
 
-# charge of one dpm edge from the runs with the node above and below the dump level:
-# q = q0 + csw (V_dump - V_node)
-proc characterise::transition {above below offset} {
-  positive $offset offset
-  return [list [expr {($above + $below) / 2}] [expr {($below - $above) / (2 * $offset)}]]
+# charge of one dpm edge, q = q0 + csw (V_dump - V_node), from runs at two levels of
+# V_dump - V_node
+proc characterise::transition {first first_level second second_level} {
+  set span [expr {$second_level - $first_level}]
+  if {abs($span) < 1e-3} {
+    error "dump - node levels [format %.4g $first_level] and [format %.4g $second_level] V are too close"
+  }
+  set capacitance [expr {($second - $first) / $span}]
+  return [list [expr {$first - $capacitance * $first_level}] $capacitance]
 }
 
 # level and Thevenin resistance from the load current out, none and in
@@ -225,13 +229,14 @@ proc characterise::midrail {values} {
 # the sink out of it. The port capacitances are the mean of the two dpm states
 proc characterise::dac {values} {
   set names {up_low up_mid up_high down_low down_mid down_high node_port_up node_port_down
-    dump_port_up dump_port_down rise_above fall_above rise_below fall_below swing offset supply}
+    dump_port_up dump_port_down rise_above fall_above rise_below fall_below rise_above_level
+    fall_above_level rise_below_level fall_below_level swing supply}
   require $values $names dac
   foreach name $names {
     set $name [dict get $values $name]
   }
-  lassign [transition $rise_above $rise_below $offset] q0_rise csw_rise
-  lassign [transition $fall_above $fall_below $offset] q0_fall csw_fall
+  lassign [transition $rise_above $rise_above_level $rise_below $rise_below_level] q0_rise csw_rise
+  lassign [transition $fall_above $fall_above_level $fall_below $fall_below_level] q0_fall csw_fall
   return [dict create \
     i_up [positive $up_mid "source current"] i_down [positive $down_mid "sink current"] \
     slope_up [slope $up_low $up_high $swing] slope_down [slope $down_low $down_high $swing] \
@@ -243,8 +248,8 @@ proc characterise::dac {values} {
 
 # Drift currents flow into node and hold and include the sensor's. Leakage is the current that
 # leaves, with the sensor's resistor current taken out, since the model carries that resistor.
-# The comparator offset is the node-to-hold difference at the flip, as the model's node and
-# hold would hold it: test charge and drift over the time afloat, as in the offset bench
+# The comparator offset is the node-to-hold difference at the flip as the model's node and hold
+# would carry it, from the test charge and the drift over the time afloat, as in the offset bench
 proc characterise::node {values return_level sensor_resistance} {
   set names {switch_resistance node_origin node_start node_end node_mean node_before node_high
     node_low hold_start hold_end hold_before hold_high hold_low drift_time probe_charge flip

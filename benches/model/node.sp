@@ -77,7 +77,7 @@ set num_threads=1
 * the switch resistance is kept in the constant plot, since each analysis makes a new one
 let r_on = 0
 
-* reset switch, clamp closed, node 0.5 mV either side of vmid
+* reset switch, clamp closed, 100 nA into and out of the node
 dc iswitch -100n 100n 200n
 let switch_drop = v(node) - v(vmid)
 let r_on = (switch_drop[1] - switch_drop[0]) / 200n

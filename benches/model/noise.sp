@@ -11,7 +11,7 @@
 * above the tail and the pair is in triode. characterise.tcl integrates the input-referred
 * density from 1 kHz to 1/(2 t_int)
 
-* the strobe edge moves on a rerun
+* the strobe rises later on a rerun
 .param strobe_at=20n
 .param stop_at={strobe_at+100n}
 .csparam strobe_at={strobe_at} stop_at={stop_at} supply={vdd}

@@ -39,19 +39,24 @@ test capacitance-reversed {a probe that moves the node the wrong way fails} -bod
 } -returnCodes error -match glob -result {probe swing of -0.04 V, not positive}
 
 # charge per dpm edge, q = q0 + csw (V_dump - V_node)
-test transition-known {charges at 75 mV above and below the dump} -body {
-  lassign [characterise::transition 0.448e-15 0.702e-15 0.075] q0 csw
+test transition-known {charges with the node 75 mV above and below the dump} -body {
+  lassign [characterise::transition 0.448e-15 -0.075 0.702e-15 0.075] q0 csw
   list [format %.4g $q0] [format %.4g $csw]
 } -result {5.75e-16 1.693e-15}
 
+test transition-uneven {levels that are not symmetric about the dump} -body {
+  lassign [characterise::transition -0.685e-15 -0.0633 -0.479e-15 0.0867] q0 csw
+  list [format %.4g $q0] [format %.4g $csw]
+} -result {-5.981e-16 1.373e-15}
+
 test transition-swapped {a charge that grows with the node above the dump gives a negative csw} -body {
-  lassign [characterise::transition 0.702e-15 0.448e-15 0.075] q0 csw
+  lassign [characterise::transition 0.702e-15 -0.075 0.448e-15 0.075] q0 csw
   list [format %.4g $q0] [format %.4g $csw]
 } -result {5.75e-16 -1.693e-15}
 
-test transition-no-offset {an offset of zero fails} -body {
-  characterise::transition 0.448e-15 0.702e-15 0
-} -returnCodes error -match glob -result {offset is 0, not positive}
+test transition-same-level {two runs at one level fail} -body {
+  characterise::transition 0.448e-15 0.075 0.702e-15 0.0752
+} -returnCodes error -match glob -result {*too close}
 
 # divider
 test thevenin-known {26.4 mV for 40 nA either way is 660 kohm} -body {
@@ -161,7 +166,8 @@ proc dac_values {} {
     down_low 2.0112e-8 down_mid 2.0116e-8 down_high 2.0120e-8 \
     node_port_up 3.8e-15 node_port_down 4.0e-15 dump_port_up 2.9e-15 dump_port_down 3.5e-15 \
     rise_above 0.448e-15 fall_above -0.651e-15 rise_below 0.702e-15 fall_below -0.480e-15 \
-    swing 0.1 offset 0.075 supply 1.2
+    rise_above_level -0.075 fall_above_level -0.075 rise_below_level 0.075 fall_below_level 0.075 \
+    swing 0.1 supply 1.2
 }
 
 test dac-known {currents, slopes and edges} -body {
