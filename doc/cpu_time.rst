@@ -64,3 +64,28 @@ Whole CI
 ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 19.9 minutes of wall time and 74 CPU-minutes
 (``/usr/bin/time -v``), ending ``77 passed, 0 failed``. The spec group of ``signoff/necia.toml`` took 1,008 s of
 wall time and the two planted faults 82 s. On 2 cores the same run should take about 40 minutes, inside CI's 120.
+
+Model characterisation
+----------------------
+
+``benches/model/characterise.tcl`` runs its four decks one after another at the corner of the bench that calls it.
+The figures below are ``/usr/bin/time`` on the script alone, on the header and netlist that ``signoff sim`` wrote
+for a command bench listing the five cells of ``signoff/necia.toml``, and on ``signoff sim`` of that bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - script
+     - ``signoff sim`` of the bench
+   * - tt
+     - 12.1 CPU-s
+     - 14.5 CPU-s
+   * - ss_cold
+     - 12.6 CPU-s
+     - 15.0 CPU-s
+   * - ff_hot
+     - 11.5 CPU-s
+     - 14.0 CPU-s
+
+At tt the DAC deck takes 7.4 s of it, the node deck 3.2 s, the noise deck 1.2 s and the mid-rail deck 0.2 s.
