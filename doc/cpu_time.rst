@@ -71,3 +71,28 @@ Flow bench
 One ``make -s flow-bench`` (``signoff sim signoff/necia.toml flow``) took 255 CPU-seconds of user time and 13 of
 system time, and 2 minutes 50 seconds of wall time with the flow's ``NUM_CORES`` at 2 (``/usr/bin/time -v``).
 Detailed routing takes about three quarters of the CPU time. The whole CI above was timed before this bench was added.
+
+Model characterisation
+----------------------
+
+``benches/model/characterise.tcl`` runs its four decks one after another at the corner of the bench that calls it.
+The figures below are ``/usr/bin/time`` on the script alone, on the header and netlist that ``signoff sim`` wrote
+for a command bench listing the five cells of ``signoff/necia.toml``, and on ``signoff sim`` of that bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - script
+     - ``signoff sim`` of the bench
+   * - tt
+     - 12.1 CPU-s
+     - 14.5 CPU-s
+   * - ss_cold
+     - 12.6 CPU-s
+     - 15.0 CPU-s
+   * - ff_hot
+     - 11.5 CPU-s
+     - 14.0 CPU-s
+
+At tt the DAC deck takes 7.4 s of it, the node deck 3.2 s, the noise deck 1.2 s and the mid-rail deck 0.2 s.
