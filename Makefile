@@ -6,7 +6,7 @@ CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists layout snapshots logic test-logic logic-bench flow-bench test check convert dc-inputs recovery \
-  crossings records model-records plots datasheet-plots test-plots clean
+  crossings records model-records plots datasheet-plots datasheet test-plots clean
 
 RTL := rtl/necia_ctrl.sv
 LOGIC_TESTS := tb_ramp tb_search tb_reset
@@ -148,7 +148,7 @@ PLOT_SCRIPT := $(VENV)/bin/python doc/plots/datasheet_plots.py --records $(RECOR
 
 $(VENV)/installed:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install matplotlib numpy
+	$(VENV)/bin/pip install matplotlib numpy docutils
 	touch $@
 
 plots: $(VENV)/installed
@@ -156,6 +156,12 @@ plots: $(VENV)/installed
 
 datasheet-plots: records model-records $(VENV)/installed
 	$(PLOT_SCRIPT)
+
+# the datasheet as html, with its plots made again from new records
+datasheet: datasheet-plots
+	@mkdir -p $(BUILD)/doc
+	cp -r doc/images $(BUILD)/doc/
+	$(VENV)/bin/python -m docutils --strict doc/datasheet.rst $(BUILD)/doc/datasheet.html
 
 test-plots: $(VENV)/installed
 	$(VENV)/bin/python -m unittest discover -s tests/plots -v

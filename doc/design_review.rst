@@ -35,8 +35,10 @@ column names the test or run that covers the fix, or the part that is not built 
      - A predictive search after the first conversion, binary again when the input leaves the window.
      - ``tests/logic/tb_search.sv`` checks every trial of both searches and the fallback against a reference
        model, and holds a 30 Hz sine at 90 % of full scale in the predictive search with every code within
-       1.5 LSB of the input at the conversion's centre (row ``logic_bench``). The model bench's SNDR is not
-       yet built.
+       1.5 LSB of the input at the conversion's centre (row ``logic_bench``). The model bench
+       (``benches/model.tcl``) gives 41.37 dB at 29.75 Hz with the blocks characterised at ss_cold on the
+       extracted core (row ``sndr``), and the search alone on ideal blocks gives 41.28 dB
+       (``make model-records``, ``doc/runs.rst``).
    * - R4
      - The reference current and vdda gates in sleep gave about 105 nA at ff_hot.
      - high
@@ -50,7 +52,8 @@ column names the test or run that covers the fix, or the part that is not built 
        two-flip-flop synchronisers.
      - ``tests/logic/tb_reset.sv`` stops the clock after ``sleep`` rises, releases ``rst_n`` and ``sleep`` at
        seven phases of the clock and counts unknown outputs (row ``logic_reset``). The flow bench times the
-       release of ``rst_n`` and ``sleep`` for recovery and removal at both Liberty corners (``doc/flow.rst``).
+       release of ``rst_n`` and ``sleep`` at both Liberty corners with a 5 % derate: recovery slack 499.2 ns
+       and removal slack 0.113 ns at their synchronisers (``doc/flow.rst``).
    * - R6
      - The comparator had no defined state in power-down.
      - medium
@@ -60,10 +63,13 @@ column names the test or run that covers the fix, or the part that is not built 
      - vmid is still up to 70 mV off when the clamp opens after a large residue.
      - medium
      - The DAC's switched drain capacitance is held to 1.5 fF, and the model carries vmid.
-     - Rows ``charge_node_above``, ``charge_node_below`` and ``switched_drain`` of ``signoff/necia_dac.toml`` hold
-       the charge per transition on the extracted DAC within 0.1 fC at every corner (see P2).
-       ``benches/recovery.sp`` (``make recovery``, outside CI) runs a trial with a net 20 nA followed by a trial
-       at code 96 ± 0.1 LSB at ss_cold, and its results are in ``doc/runs.rst``. The model's DNL is not yet built.
+     - The model carries vmid as a node with the divider's Thevenin resistance, its decoupling, the dump
+       current and the charge shared at the clamp, and the charge per DAC transition as q0 + C_sw (V_dump − V_node)
+       for each edge, all characterised in the same run. Its DNL from a ramp of 16 conversions a code is
+       0.13 LSB at ss_cold (row ``dnl_stretch`` at every corner). ``benches/recovery.sp`` (``make recovery``,
+       outside CI) runs a trial with a net 20 nA followed by a trial at code 96 ± 0.1 LSB at ss_cold on the
+       transistors, and its results are in ``doc/runs.rst``. The switched drain itself is held by the rows of
+       ``signoff/necia_dac.toml`` (see P2).
    * - R8
      - CI time was not counted.
      - medium
@@ -124,6 +130,14 @@ column names the test or run that covers the fix, or the part that is not built 
      - A short single-segment cascode in each half-unit halves the fall (0.12 % at ss_cold, 0.36 % at
        ff 1.0 V 70 C on the extracted DAC). It acts only on large residues.
      - ``benches/blocks/dac_current.sp`` and the crossing conversions of ``make crossings`` (``doc/runs.rst``).
+   * - P1
+     - The SNDR record took in the predictive search's lock-in after the binary first conversion, about
+       35.5 dB against 38 dB.
+     - high
+     - The record is 1,024 consecutive conversions starting 32 after the first ``valid``, with ``code`` held as
+       a host reads it and the lost conversions counted.
+     - The model bench prints ``sndr_db`` and ``lost_conversions`` (0 at ss_cold), and
+       ``tests/measure/test_record.tcl`` checks the SNDR figure against known tones.
    * - P2
      - Dummy switches cannot meet the charge budget, since the charge is switched drain capacitance.
      - medium
@@ -143,6 +157,14 @@ column names the test or run that covers the fix, or the part that is not built 
      - The first extracted tt conversion deck is timed, the whole CI is timed, and each circuit fault is aimed at
        a short row (``first_trial`` for the swapped comparator, ``decision_window`` for the layout fault).
      - ``doc/cpu_time.rst``.
+   * - P5
+     - The model's clamp, R_on C of about 0.1 us against a 1 us step, diverges when stepped explicitly.
+     - medium
+     - Each node advances by its exact solution for the constant currents of each half clock, and the clamp
+       is an instant charge share of node, hold and vmid followed by the static drop and vmid's exponential.
+     - ``tests/measure/test_model.tcl`` (ideal blocks give the ideal codes, a doubled source current and an
+       offset on a doubled node capacitance move the code as the balance predicts) and the row
+       ``agreement`` at every corner.
    * - Hold
      - Over the MIM corners the hold sits 5.3 % above and 4.6 % below the node with the fixed 5 pF sensor.
      - low

@@ -48,14 +48,16 @@ residue, because the test currents sit on code edges and the code alone cannot s
 | `iref` below vdda | at least 0.35 V | 0.41 V or more | every corner and crossing | transistors |
 | DAC currents against I(iref)/5, up against down | ±0.6 %, ±0.25 % | -0.28 to +0.12 %, at most 0.20 % | every corner and crossing | transistors |
 | charge per DAC transition at ±75 mV | within ±0.1 fC | at most 0.094 fC | every corner | extracted DAC |
-| SNDR, 30 Hz sine at 90 % of full scale | at least 38 dB | not built (model) | ss_cold | |
-| model against transistors | within 1 LSB | not built | every corner | |
-| logic bench, failed checks | 0 | 0 | | Icarus and a digital ngspice deck, around a behavioural node model |
+| SNDR, 29.75 Hz sine at 90 % of full scale | at least 38 dB (stretch 41 dB) | 41.37 dB, no conversion lost | ss_cold | model on blocks characterised from the extracted core |
+| maximum DNL | at most 0.5 LSB (stretch) | 0.13 LSB (ss_cold) | every corner | model on blocks characterised from the extracted core |
+| model against transistors at -15, 0, +15 nA | within 1 LSB | AGREEMENT | every corner | model and extracted core |
+| logic bench, failed checks | 0 | 0 | | Icarus around the model with ideal blocks, and a digital ngspice deck |
 | reset test, unknown outputs | 0 | 0 | | Icarus |
 | stock flow: routing violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 18.664 ns, 0.116 ns | | slow and fast sg13g2_stdcell Liberty with a 5 % derate, one `signoff sim` of the bench `flow` (`doc/flow.rst`) |
 
-`WAKE_CLOCKS` is 160, which covers the slowest measured wake-up (117.6 us) by 36 %. Rows that are not built stand
-in `signoff/pending` with their reasons. `doc/runs.rst` records the runs kept out of CI (inputs between the test
+The datasheet, `doc/datasheet.rst` (`make datasheet`), gives the pins, timing, power by block, margins and the
+comparator noise estimate beside these results. `WAKE_CLOCKS` is 160, which covers the slowest measured wake-up
+(117.6 us) by 36 %. Rows that are not met stand in `signoff/pending` with their reasons. `doc/runs.rst` records the runs kept out of CI (inputs between the test
 currents, the crossings and the decision after a full-scale residue), `doc/design_review.rst` the review's cases
 and the runs that cover them, and `doc/cpu_time.rst` the CPU time of the benches. The drawn cells and the datasheet's
 plots are in `doc/images/`.
@@ -86,8 +88,9 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that e
 | `layout/` | Magic Tcl scripts of the drawn cells (`necia_dac`, `necia_integrator`, `necia_comparator`), and `snapshot.py`, which draws each built GDS into `doc/images` (`make snapshots`) |
 | `spice/necia_core.spice` | top level, with kit standard cells buffering the logic signals into the analog blocks |
 | `rtl/` | `necia_ctrl` in SystemVerilog and the wrapper that ngspice's `d_cosim` loads |
+| `model/` | `necia_model`, the real-number model that runs `necia_ctrl` in Icarus, its record bench and the ideal block parameters |
 | `flow/` | the stock OpenROAD flow of `necia_ctrl`: configuration, SDC, hook scripts, the figure script and the 1.0 V delay deck (`make -s flow-bench`, `doc/flow.rst`) |
-| `benches/` | ngspice decks run by `signoff` (conversion, first trial, offset, wakeup, sleep, recovery), the decks in `benches/records` that write waveforms for the datasheet's plots, the shared bench sources, `rerun.tcl`, which runs a deck again when ngspice stops on a time step, block benches in `benches/blocks`, and the figure scripts in `benches/measure` |
+| `benches/` | ngspice decks run by `signoff` (conversion, first trial, offset, wakeup, sleep, recovery), the model and agreement bench `model.tcl` with the block characterisation in `benches/model`, the decks in `benches/records` that write waveforms for the datasheet's plots, the shared bench sources, `rerun.tcl`, which runs a deck again when ngspice stops on a time step, block benches in `benches/blocks`, and the figure scripts in `benches/measure` |
 | `tests/` | logic tests in Icarus, tests of the figure scripts and of the plot script (`make test-plots`), test inputs in `tests/cases`, planted faults in `tests/faults` |
-| `signoff/` | the sign-off configurations (`necia.toml` and one for each drawn cell), the locked limits, the pending list, and in `offline/` the configuration of the runs kept out of CI (`make dc-inputs`, `make crossings`, `make recovery`, `make records`) |
-| `doc/` | design review, CPU time, the logic flow (`flow.rst`), notes on design failures, and `plots/datasheet_plots.py`, which draws the datasheet's plots into `doc/images` from the records (`make datasheet-plots`, or `make plots` from the records already built) |
+| `signoff/` | the sign-off configurations (`necia.toml` and one for each drawn cell), the locked limits, the pending list, and in `offline/` the configuration of the runs kept out of CI (`make dc-inputs`, `make crossings`, `make recovery`, `make records`, `make model-records`) |
+| `doc/` | the datasheet, design review, CPU time, runs outside CI, the logic flow (`flow.rst`), notes on design failures, and `plots/datasheet_plots.py`, which draws the datasheet's plots into `doc/images` from the records (`make datasheet-plots`, or `make plots` from the records already built) |
