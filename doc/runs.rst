@@ -190,3 +190,58 @@ and ``wakeup.png`` in ``doc/images`` from them. The CPU times below are ``/usr/b
      - 11 s
 
 The whole target took 4.8 minutes of wall time, with at most 2 cores in use.
+
+Model records
+-------------
+
+``make model-records`` runs ``tclsh benches/model.tcl records`` at every corner through ``signoff sim`` of
+``signoff/offline/necia_offline.toml``. Each run characterises the blocks from the extracted core at its own
+corner, then records 1,024 conversions of sines at 90 % of full scale (18 nA) at 3.08, 10.26 and 29.75 Hz, at
+29.75 Hz with 10 nA and 2 nA, and at 29.75 Hz on ideal blocks (``model/ideal_blocks.txt``), each starting 32
+conversions after the first ``valid``, and a ramp of 64 conversions a code. No conversion was lost in any record.
+The three runs took 9.6 minutes of wall time and 28.2 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR, 18 nA at 3.08 Hz (dB)
+     - 42.03
+     - 42.24
+     - 41.86
+   * - SNDR, 18 nA at 10.26 Hz (dB)
+     - 41.88
+     - 42.13
+     - 41.75
+   * - SNDR, 18 nA at 29.75 Hz (dB)
+     - 40.73
+     - 41.37
+     - 40.98
+   * - SNDR, 10 nA at 29.75 Hz (dB)
+     - 37.12
+     - 36.69
+     - 37.03
+   * - SNDR, 2 nA at 29.75 Hz (dB)
+     - 22.45
+     - 22.65
+     - 22.33
+   * - SNDR, 18 nA at 29.75 Hz, ideal blocks (dB)
+     - 41.28
+     - 41.28
+     - 41.28
+   * - maximum DNL, ramp of 64 conversions a code (LSB)
+     - 0.069
+     - 0.051
+     - 0.072
+   * - maximum INL (LSB)
+     - 0.072
+     - 0.137
+     - 0.077
+
+The SNDR of smaller sines falls with their amplitude, as the 7-bit quantisation sets it (about 6 dB for each
+halving). The ideal blocks give the search's own SNDR, the same at every corner, and the characterised blocks move
+it by less than 1 dB. The transfer curve, the linearity and the 29.75 Hz spectrum at ss_cold are pictured in
+``doc/images`` (``make plots``).

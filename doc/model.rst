@@ -1,0 +1,117 @@
+Real-number model
+=================
+
+``model/necia_model.sv`` runs the unchanged ``necia_ctrl`` in Icarus against three analog nodes, the integrating
+node, the hold and vmid. On every edge of ``clk`` and every change of ``pd``, ``clamp`` or ``dpm`` each node is
+advanced from the last event by the exact solution of its own linear equation, with the currents of the other
+nodes held at their values at the start of the interval. The sensor current is taken at the middle of the
+interval, so a step is at most half a clock.
+
+Equations
+---------
+
+With the clamp open the node follows
+
+    C_node dV_node/dt = i_in − (V_node − V_return) / R_sensor + i_dac − i_leak,node
+
+where the DAC gives +(I_up + s_up (V_node − V_mid)) with ``dpm`` low and −(I_down + s_down (V_node − V_mid))
+with ``dpm`` high. The hold loses i_leak,hold, and vmid follows
+
+    C_mid dV_mid/dt = (V_div − V_mid) / R_th + i_dump
+
+with the dump taking the half of the DAC that is not on the node. Each ``dpm`` edge adds
+q_0 + C_sw (V_mid − V_node) to the node, with q_0 and C_sw for the edge's own direction.
+
+When the clamp closes, node, hold and vmid share their charge at once. While it stays closed they move together
+on C_node + C_hold + C_mid toward the divider, carrying the sensor and DAC currents, and the node sits the static
+drop (i_in + i_dac) R_on above vmid. In power-down the divider is open, the DAC is off and vmid falls through the
+divider's lower half.
+
+The comparator reports ``comp`` high 4 ns after the strobe when V_node − V_hold exceeds V_os plus a Gaussian of
+the noise estimate's rms, drawn from a fixed seed (``+seed``, default 1).
+
+Parameters
+----------
+
+The model reads one file, named by ``+params``, of ``name = value`` lines in SI units. A missing, repeated,
+unknown or unparsed entry stops it. ``benches/model/characterise.tcl`` writes the file from four decks run at the
+bench's own corner on the extracted core, and ``model/ideal_blocks.txt`` holds ideal blocks for the logic bench
+and for the search's own SNDR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - deck
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I_up, I_down (nA)
+     - ``dac.sp``
+     - 20.123, 20.116
+     - 20.068, 20.061
+     - 20.181, 20.216
+   * - s_up, s_down (pA/V)
+     - ``dac.sp``
+     - −6.6, 35.5
+     - −4.3, 20.9
+     - −6.5, 30.1
+   * - q_0 rise, fall (fC)
+     - ``dac.sp``
+     - 0.605, −0.598
+     - 0.543, −0.602
+     - 0.710, −0.686
+   * - C_sw rise, fall (fF)
+     - ``dac.sp``
+     - 1.587, 1.372
+     - 0.855, 0.267
+     - 1.491, 1.353
+   * - C_node, C_hold (pF)
+     - ``node.sp``
+     - 10.081, 10.137
+     - 10.579, 11.132
+     - 9.583, 9.143
+   * - i_leak node, hold (pA)
+     - ``node.sp``
+     - −1.42, −1.43
+     - −0.18, −0.20
+     - −12.48, −12.48
+   * - V_os (mV), R_on (kohm)
+     - ``node.sp``
+     - −0.108, 2.27
+     - +0.035, 4.71
+     - −0.192, 1.88
+   * - noise (uV rms, estimate)
+     - ``noise.sp``
+     - 119
+     - 103
+     - 143
+   * - V_div (V), R_th (kohm), C_mid (pF)
+     - ``midrail.sp``
+     - 0.5983, 660, 10.05
+     - 0.4984, 878, 11.05
+     - 0.6580, 449, 9.05
+
+The values above were printed by ``signoff sim`` of a command bench running ``characterise.tcl`` at each corner.
+Negative leakage flows into the node or hold.
+
+Benches
+-------
+
+``tclsh benches/model.tcl model`` is the bench ``model`` of ``signoff/necia.toml``. It characterises the blocks,
+records 1,024 conversions of a 29.75 Hz sine at 18 nA (29 cycles), starting 32 conversions after the first
+``valid`` and reading ``code`` 2 us after each conversion's ``valid`` time, whether or not ``valid`` came, and a
+ramp from −20.5 to +20.5 nA over 2,100 conversions. It prints ``sndr_db`` from the record's DFT, the number of
+conversions lost in the record, and ``dnl_lsb`` and ``inl_lsb`` from the code edges of the ramp, together with the
+main parameters. ``tclsh benches/model.tcl agreement`` converts −15, 0 and +15 nA on the transistors and in the
+model at the same corner and prints ``diff_lsb``, the largest code difference. ``make model-records`` runs longer
+records at every corner (``doc/runs.rst``).
+
+Limits of the model
+-------------------
+
+- Leakage is a constant at mid-rail, while the open clamp's current changes with the node by about 2 pA/V at tt
+  and 19 pA/V at ff_hot.
+- The charge of a ``dpm`` edge on the dump side, and any kickback of the comparator, are not modelled. Kickback
+  acts alike on node and hold, which have equal capacitance at tt.
+- The comparator decides at the strobe edge with no metastability.
