@@ -72,6 +72,19 @@ One ``make -s flow-bench`` (``signoff sim signoff/necia.toml flow``) took 255 CP
 system time, and 2 minutes 50 seconds of wall time with the flow's ``NUM_CORES`` at 2 (``/usr/bin/time -v``).
 Detailed routing takes about three quarters of the CPU time. The whole CI above was timed before this bench was added.
 
+Model and agreement benches
+---------------------------
+
+One ``signoff sim signoff/necia.toml model --corner ss_cold`` took 131 CPU-seconds (``time``): the
+characterisation, about 39 s of Icarus for the sine record of 1,056 conversions (about 1 M clocks) and about 75 s
+for the ramp of 2,108 conversions. The model runs at three corners in CI, about 7 CPU-minutes.
+
+One ``signoff sim signoff/necia.toml agreement --corner tt`` took 856 CPU-seconds: three extracted conversion
+decks at −15, 0 and +15 nA, the characterisation and three short model runs. At three corners that is about
+43 CPU-minutes, and the bench's ``minutes`` of 45 covers a slower corner.
+
+``make model-records`` (three corners at once) took 28.2 CPU-minutes and 9.6 minutes of wall time.
+
 Model characterisation
 ----------------------
 
