@@ -21,12 +21,16 @@ The layout was changed in steps, each measured on the extracted DAC:
 | switches 0.35 um closer to the PMOS rows | ff_hot | -0.078 | +0.100 | 1.19 |
 | `nsw` run 0.3 um further from MPSD's gate | ff_hot | -0.094 | +0.085 | 1.19 |
 
-The last layout gives the figures below. Every corner is within 0.1 fC. At ss_cold the charge hardly changes with the offset (0.12 fF), and on the falling edge it changes with the opposite sign. The cause of that was not found.
+The figures of that table were read by `meas tran ... integ` over gear's steps, which at `reltol=1e-4` reads single edges 0.05 to 0.1 fC small, with dpm driven by a 1 ns edge through 1 kΩ.
 
-| corner | q_mean_above_fc | q_mean_below_fc | switched_cap_ff |
-|---|---|---|---|
-| tt | -0.089 | +0.072 | 1.07 |
-| ss_cold | -0.056 | -0.037 | 0.12 |
-| ff_hot | -0.094 | +0.085 | 1.19 |
+## Measurement
 
-No dummy switches were added and no bench was run with them. A dummy on the node returns on the opposite edge exactly the channel charge it takes, so it can reduce the charge of each single edge (+0.31 to +0.61 fC on a rise and -0.34 to -0.61 fC on a fall here) but cannot move the mean per transition, which is the figure that the budget holds.
+`benches/blocks/dac_charge.sp` now integrates the node current on 1 pF by the simulator's own method, holds node and dump each on 10 nF through 100 Ω with the node exactly 75 mV above or below dump, and drives dpm through `sg13g2_buf_1` on vddd as the core does. Its figures at `reltol=1e-4` and `reltol=1e-6` agree within 0.004 fC at every corner. On the last layout above, with the DAC extracted and the bias as a schematic (`signoff sim signoff/necia_dac.toml dac_charge` at each corner), it reads:
+
+| corner | q_rise_above_fc | q_fall_above_fc | q_rise_below_fc | q_fall_below_fc | q_mean_above_fc | q_mean_below_fc | switched_cap_ff |
+|---|---|---|---|---|---|---|---|
+| tt | +0.492 | -0.901 | +0.725 | -0.693 | -0.205 | +0.016 | 1.47 |
+| ss_cold | +0.521 | -0.824 | +0.621 | -0.759 | -0.152 | -0.069 | 0.55 |
+| ff_hot | +0.600 | -0.991 | +0.825 | -0.787 | -0.195 | +0.019 | 1.43 |
+
+The rows `charge_node_above` and `switched_drain` fail at tt and ff_hot, and `charge_node_above` also at ss_cold. The drive of dpm matters. With the 1 ns edge through 1 kΩ in place of the buffer, the same bench reads -0.103 fC and +0.099 fC at tt with 1.34 fF, so the buffer's fast edge moves the mean at zero offset by about -0.1 fC.
