@@ -143,7 +143,10 @@ column names the test or run that covers the fix, or the part that is not built 
      - medium
      - Switches beside the output cascodes in the middle of the row, drains shortened, no dummies.
      - Rows ``charge_node_above``, ``charge_node_below`` and ``switched_drain`` of ``signoff/necia_dac.toml``
-       on the extracted DAC.
+       on the extracted DAC. Read by integrating the node current on a capacitor, with ``dpm`` driven by the kit
+       buffer, the charge with the node 75 mV above dump is −0.205 fC and the switched drain 1.47 fF at tt, so
+       two rows stand unmet in ``signoff/pending`` after the attempts recorded in
+       ``doc/notes/dac-switched-drain-charge.md``. The model carries the measured charge of each edge.
    * - P3
      - Gate tunnelling in the long stacks took 0.4 % at ff_hot, beyond a 0.25 % budget.
      - medium

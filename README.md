@@ -47,10 +47,10 @@ residue, because the test currents sit on code edges and the code alone cannot s
 | analog power with the reference current | at most 2.5 uW | 1.09 uW | tt | extracted core |
 | `iref` below vdda | at least 0.35 V | 0.41 V or more | every corner and crossing | transistors |
 | DAC currents against I(iref)/5, up against down | ±0.6 %, ±0.25 % | -0.28 to +0.12 %, at most 0.20 % | every corner and crossing | transistors |
-| charge per DAC transition at ±75 mV | within ±0.1 fC | at most 0.094 fC | every corner | extracted DAC |
+| charge per DAC transition at ±75 mV | within ±0.1 fC | not met: -0.205 fC (node above dump) and +0.016 fC (below) at tt, switched drain 1.47 fF against 1.3 fF; in `signoff/pending` | every corner | extracted DAC, `signoff run signoff/necia_dac.toml` |
 | SNDR, 29.75 Hz sine at 90 % of full scale | at least 38 dB (stretch 41 dB) | 41.37 dB, no conversion lost | ss_cold | model on blocks characterised from the extracted core |
 | maximum DNL | at most 0.5 LSB (stretch) | 0.13 LSB (ss_cold) | every corner | model on blocks characterised from the extracted core |
-| model against transistors at -15, 0, +15 nA | within 1 LSB | AGREEMENT | every corner | model and extracted core |
+| model against transistors at -15, 0, +15 nA | within 1 LSB | 0 LSB at tt (16, 64, 111 on both) | every corner | model and extracted core |
 | logic bench, failed checks | 0 | 0 | | Icarus around the model with ideal blocks, and a digital ngspice deck |
 | reset test, unknown outputs | 0 | 0 | | Icarus |
 | stock flow: routing violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 18.664 ns, 0.116 ns | | slow and fast sg13g2_stdcell Liberty with a 5 % derate, one `signoff sim` of the bench `flow` (`doc/flow.rst`) |

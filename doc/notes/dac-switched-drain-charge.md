@@ -34,3 +34,21 @@ The figures of that table were read by `meas tran ... integ` over gear's steps, 
 | ff_hot | +0.600 | -0.991 | +0.825 | -0.787 | -0.195 | +0.019 | 1.43 |
 
 The rows `charge_node_above` and `switched_drain` fail at tt and ff_hot, and `charge_node_above` also at ss_cold. The drive of dpm matters. With the 1 ns edge through 1 kΩ in place of the buffer, the same bench reads -0.103 fC and +0.099 fC at tt with 1.34 fF, so the buffer's fast edge moves the mean at zero offset by about -0.1 fC.
+
+## Attempts on the accurate figures
+
+Two more layout changes were measured with the bench above (`signoff sim signoff/necia_dac.toml dac_charge`, extracted DAC, schematic bias). Neither was kept.
+
+| change | corner | q_mean_above_fc | q_mean_below_fc | switched_cap_ff |
+|---|---|---|---|---|
+| `ibn` and `ibp` drain bars carried across the output rows on metal3, away from the switched drains | tt | -0.202 | +0.011 | 1.41 |
+| the same | ss_cold | -0.151 | -0.071 | 0.54 |
+| the same | ff_hot | -0.193 | +0.010 | 1.35 |
+| switch gates driven through two vdda inverters with slow edges | ss_cold | -0.121 | +0.049 | 1.14 |
+| the same | ff_hot | -0.140 | +0.027 | 1.11 |
+
+The metal3 bars remove only 0.06 fF. The slow gate edges lower the mean at zero offset and the apparent switched drain, but the row still misses by 0.02 to 0.04 fC, tt was not run, and the two inverters on vdda add leakage in power-down and were not taken through DRC, LVS and the sleep row. The drawn DAC is therefore unchanged.
+
+## Status
+
+With the previous six layout steps and the two above, the rows `charge_node_above` (best -0.121 fC against ±0.1 fC) and `switched_drain` (best 1.11 fF against 1.3 fF at ff_hot, 1.41 fF at tt on the kept layout) stand unmet in `signoff/pending`. The mean at zero offset, about -0.1 fC with the buffer's fast edge, is the larger part, and a cause for it beyond the `dpm` coupling was not found. The model carries the charge that `benches/model/dac.sp` measures for each edge at each corner, and its SNDR and DNL include it (`doc/runs.rst`). The model deck reads about 0.1 fC less negative at zero offset than `dac_charge.sp` at tt, from their different returns of node and dump, which was not resolved.
