@@ -61,16 +61,20 @@ take 5 to 8 CPU-seconds each, and in the last run of both corners 1 of 200 neede
 Whole CI
 --------
 
-``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 19.9 minutes of wall time and 74 CPU-minutes
-(``/usr/bin/time -v``), ending ``77 passed, 0 failed``. The spec group of ``signoff/necia.toml`` took 1,008 s of
-wall time and the two planted faults 82 s. On 2 cores the same run should take about 40 minutes, inside CI's 120.
+``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 25.4 minutes of wall time and 121.8 CPU-minutes
+(``/usr/bin/time -v``), ending ``169 passed, 0 failed``, with the model, agreement and flow benches and three
+planted faults in ``signoff/necia.toml``. Its spec group took 1,316 s of wall time, most of it the three agreement
+runs of about 14 CPU-minutes each, and the faults 130 s. On 2 cores the same run should take about 65 minutes,
+inside CI's 120, and its CPU time is inside the plan's 200 CPU-minutes.
+
+An earlier run, before the model, agreement and flow benches, took 19.9 minutes and 74 CPU-minutes.
 
 Flow bench
 ----------
 
 One ``make -s flow-bench`` (``signoff sim signoff/necia.toml flow``) took 255 CPU-seconds of user time and 13 of
 system time, and 2 minutes 50 seconds of wall time with the flow's ``NUM_CORES`` at 2 (``/usr/bin/time -v``).
-Detailed routing takes about three quarters of the CPU time. The whole CI above was timed before this bench was added.
+Detailed routing takes about three quarters of the CPU time.
 
 Model and agreement benches
 ---------------------------

@@ -153,8 +153,8 @@ Every figure names its source. "Extracted core" means the DAC, the integrator an
 their layouts (capacitance only), the bias and the mid-rail divider as schematics, and the logic co-simulated
 where the bench holds it. "Model" means the real-number model ``model/necia_model.sv`` running the unchanged
 ``necia_ctrl``, on block parameters characterised from the extracted core at the same corner in the same run.
-The rows come from one ``.ci/run`` on a clean clone (``signoff run`` on each configuration), and the other lines
-from the runs named beside them.
+The rows come from one ``.ci/run`` on a clean clone (``signoff run`` on each configuration, ending ``169 passed,
+0 failed``), and the other lines from the runs named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -197,22 +197,23 @@ from the runs named beside them.
      - extracted core, CI
    * - analog power with the reference current
      - 2.5 uW
-     - 1.09 uW
+     - 1.09 to 1.11 uW
      - tt
      - extracted core, CI
    * - SNDR, 29.75 Hz sine at 90 % of full scale
      - 38 dB (stretch 41 dB)
-     - 41.37 dB, no conversion lost
+     - 41.37 dB, no conversion lost (40.73 dB at tt, 40.98 dB at ff_hot)
      - ss_cold
      - model, CI
    * - maximum DNL
      - 0.5 LSB (stretch)
-     - 0.13 LSB (ss_cold)
+     - 0.13 LSB (0.129 to 0.134 over the corners)
      - every corner
      - model, CI
    * - model against transistors at −15, 0, +15 nA
      - 1 LSB
-     - 0 LSB at tt (16, 64, 111 on both)
+     - 0 at tt and ss_cold, 1 at ff_hot (0 nA: 63 on transistors with −0.04 LSB of analog error, 64 in the
+       model)
      - every corner
      - model and extracted core, CI
    * - ``iref`` below ``vdda``
@@ -267,11 +268,14 @@ Margins
      - 3.24 nA
      - 16.8 nA
    * - power 2.5 uW
-     - 1.09 uW
-     - 1.41 uW
+     - 1.11 uW
+     - 1.39 uW
    * - SNDR 38 dB
      - 41.37 dB
      - 3.4 dB
+   * - model against transistors 1 LSB
+     - 1 LSB at ff_hot, 0 nA
+     - none
    * - setup and hold slack 0 ns
      - 18.664 ns, 0.116 ns
      - as given
@@ -282,7 +286,7 @@ Margins
 Power
 -----
 
-At tt the analog supply draws 1.09 uW during conversion, the reference current included (conversion bench, CI).
+At tt the analog supply draws 1.09 to 1.11 uW during conversion, the reference current included (conversion bench, CI).
 The split below comes from the bias supply bench (``signoff sim signoff/offline/necia_offline.toml bias_supply
 --corner tt``, schematic bias, extracted DAC) and, for the divider, from its Thevenin resistance characterised at
 tt by the model bench (1.2 V across four times 660 kohm). The comparator and its SR latch draw the remainder,

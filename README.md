@@ -30,8 +30,10 @@ below a hold capacitor that was reset to the same mid-rail level. Seven trials o
 ## Results
 
 The rows of `signoff/necia.toml` and of the drawn cells' configurations below come from one `.ci/run` on a clean
-clone (`signoff run` on each configuration), the reference-input and DAC rows included, and the other lines from
-the runs named in `doc/runs.rst`. They were simulated with the DAC, the integrator and the comparator extracted
+clone (`signoff run` on each configuration, ending `169 passed, 0 failed`), the reference-input and DAC rows
+included, and the other lines from the runs named in `doc/runs.rst`. In that run `signoff/necia.toml` ended
+`SIGNOFF PASS` with its three planted faults caught, the comparator and integrator configurations `SIGNOFF PASS`,
+and the DAC's `SIGNOFF OPEN` on its two charge rows. They were simulated with the DAC, the integrator and the comparator extracted
 from their layouts (capacitance only) and the bias and mid-rail divider as schematics, with the logic co-simulated where the bench holds it. Codes are for
 the first conversion after wake-up, which is a binary search. The analog error is read from the last trial's
 residue, because the test currents sit on code edges and the code alone cannot show the margin.
@@ -44,16 +46,16 @@ residue, because the test currents sit on code edges and the code alone cannot s
 | input-referred offset, mean ± 3 sigma of 100 samples | within ±0.9375 nA | -0.566 to +0.620 nA (ss_cold), -0.508 to +0.535 nA (ff_hot), every sample measured | ss_cold, ff_hot | extracted core |
 | wake-up, worst of -20, 0, +20 nA | at most 200 us | 110.4 us (ss_cold), 117.6 us at the ss 1.32 V 0 C crossing | every corner and crossing | schematic and extracted core |
 | power-down analog supply current, reference included | at most 20 nA | 3.24 nA | ff_hot | extracted core |
-| analog power with the reference current | at most 2.5 uW | 1.09 uW | tt | extracted core |
+| analog power with the reference current | at most 2.5 uW | 1.09 to 1.11 uW | tt | extracted core |
 | `iref` below vdda | at least 0.35 V | 0.41 V or more | every corner and crossing | transistors |
 | DAC currents against I(iref)/5, up against down | ±0.6 %, ±0.25 % | -0.28 to +0.12 %, at most 0.20 % | every corner and crossing | transistors |
 | charge per DAC transition at ±75 mV | within ±0.1 fC | not met: -0.205 fC (node above dump) and +0.016 fC (below) at tt, switched drain 1.47 fF against 1.3 fF; in `signoff/pending` | every corner | extracted DAC, `signoff run signoff/necia_dac.toml` |
-| SNDR, 29.75 Hz sine at 90 % of full scale | at least 38 dB (stretch 41 dB) | 41.37 dB, no conversion lost | ss_cold | model on blocks characterised from the extracted core |
-| maximum DNL | at most 0.5 LSB (stretch) | 0.13 LSB (ss_cold) | every corner | model on blocks characterised from the extracted core |
-| model against transistors at -15, 0, +15 nA | within 1 LSB | 0 LSB at tt (16, 64, 111 on both) | every corner | model and extracted core |
+| SNDR, 29.75 Hz sine at 90 % of full scale | at least 38 dB (stretch 41 dB) | 41.37 dB, no conversion lost (40.73 dB at tt, 40.98 dB at ff_hot) | ss_cold | model on blocks characterised from the extracted core |
+| maximum DNL | at most 0.5 LSB (stretch) | 0.13 LSB (0.129 to 0.134 over the corners) | every corner | model on blocks characterised from the extracted core |
+| model against transistors at -15, 0, +15 nA | within 1 LSB | 0 at tt and ss_cold, 1 at ff_hot (0 nA: 63 on transistors, analog -0.04 LSB, 64 in the model) | every corner | model and extracted core |
 | logic bench, failed checks | 0 | 0 | | Icarus around the model with ideal blocks, and a digital ngspice deck |
 | reset test, unknown outputs | 0 | 0 | | Icarus |
-| stock flow: routing violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 18.664 ns, 0.116 ns | | slow and fast sg13g2_stdcell Liberty with a 5 % derate, one `signoff sim` of the bench `flow` (`doc/flow.rst`) |
+| stock flow: routing violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 18.664 ns, 0.116 ns | | slow and fast sg13g2_stdcell Liberty with a 5 % derate (`doc/flow.rst`) |
 
 The datasheet, `doc/datasheet.rst` (`make datasheet`), gives the pins, timing, power by block, margins and the
 comparator noise estimate beside these results. `WAKE_CLOCKS` is 160, which covers the slowest measured wake-up

@@ -37,18 +37,17 @@ The rows `charge_node_above` and `switched_drain` fail at tt and ff_hot, and `ch
 
 ## Attempts on the accurate figures
 
-Two more layout changes were measured with the bench above (`signoff sim signoff/necia_dac.toml dac_charge`, extracted DAC, schematic bias). Neither was kept.
+Three layout changes were measured with the bench above on the extracted DAC with the bias as a schematic. Each passed DRC and LVS, and the current rows held. The figures are the charge with the node above dump, below dump, and the switched drain, from `signoff sim signoff/necia_dac.toml dac_charge` at each corner (the third from `signoff run signoff/necia_dac.toml`).
 
-| change | corner | q_mean_above_fc | q_mean_below_fc | switched_cap_ff |
-|---|---|---|---|---|
-| `ibn` and `ibp` drain bars carried across the output rows on metal3, away from the switched drains | tt | -0.202 | +0.011 | 1.41 |
-| the same | ss_cold | -0.151 | -0.071 | 0.54 |
-| the same | ff_hot | -0.193 | +0.010 | 1.35 |
-| switch gates driven through two vdda inverters with slow edges | ss_cold | -0.121 | +0.049 | 1.14 |
-| the same | ff_hot | -0.140 | +0.027 | 1.11 |
+| attempt | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| layout kept | -0.205 fC, +0.016 fC, 1.47 fF | -0.152 fC, -0.069 fC, 0.55 fF | -0.195 fC, +0.019 fC, 1.43 fF |
+| 1: `ibn` and `ibp` drain bars carried across the output rows on metal3 | -0.202, +0.011, 1.41 | -0.151, -0.071, 0.54 | -0.193, +0.010, 1.35 |
+| 2: switch gates driven by two inverters on vdda with slow edges | -0.140, +0.036, 1.17 | -0.121, +0.049, 1.14 | -0.140, +0.027, 1.11 |
+| 3: as 2, the second inverter's PMOS 6 um long | -0.095, +0.075, 1.13 | -0.060, +0.102, 1.08 | -0.107, +0.056, 1.09 |
 
-The metal3 bars remove only 0.06 fF. The slow gate edges lower the mean at zero offset and the apparent switched drain, but the row still misses by 0.02 to 0.04 fC, tt was not run, and the two inverters on vdda add leakage in power-down and were not taken through DRC, LVS and the sleep row. The drawn DAC is therefore unchanged.
+The metal3 bars remove only 0.06 fF. The slow gate edges take the switched drain within 1.3 fF, and the PMOS length of the second inverter sets the mean at zero offset through the difference of its rise and fall delays, so the mean depends on the corner. With 6 um the charge misses at ff_hot above dump and at ss_cold below it, and with 7 um (netlist edited by hand, not drawn) ss_cold reads +0.135 fC. The inverters on vdda also add leakage in power-down, and their slower switch edges were not run through the sleep, DDPM or conversion benches, so none of the three was kept and the drawn DAC is unchanged. Moving the switches nearer the output cascodes and sharing drain diffusion were not tried.
 
 ## Status
 
-With the previous six layout steps and the two above, the rows `charge_node_above` (best -0.121 fC against ±0.1 fC) and `switched_drain` (best 1.11 fF against 1.3 fF at ff_hot, 1.41 fF at tt on the kept layout) stand unmet in `signoff/pending`. The mean at zero offset, about -0.1 fC with the buffer's fast edge, is the larger part, and a cause for it beyond the `dpm` coupling was not found. The model carries the charge that `benches/model/dac.sp` measures for each edge at each corner, and its SNDR and DNL include it (`doc/runs.rst`). The model deck reads about 0.1 fC less negative at zero offset than `dac_charge.sp` at tt, from their different returns of node and dump, which was not resolved.
+The rows `charge_node_above` (-0.205 fC at tt on the kept layout, best attempt -0.107 fC) and `switched_drain` (1.47 fF at tt on the kept layout, 1.13 fF in attempt 3) stand unmet in `signoff/pending`. The mean at zero offset, about -0.1 fC with the kit buffer's fast edge, is the larger part. The model carries the charge that `benches/model/dac.sp` measures for each edge at each corner, and its SNDR and DNL include it (`doc/runs.rst`). That deck reads about 0.1 fC less negative at zero offset than `dac_charge.sp` at tt, although both drive `dpm` through the buffer. The difference, possibly the model deck's dump following vmid between edges, was not resolved.
