@@ -82,11 +82,15 @@ proc model::environment {} {
   return $::env(SIGNOFF_DIR)
 }
 
-proc model::bench {} {
+# the run folder, the blocks characterised in it and the model compiled there
+proc model::prepare {} {
   set folder [environment]
   cd $folder
-  set parameters [characterise::run $folder]
-  set program [compile $folder]
+  return [list $folder [characterise::run $folder] [compile $folder]]
+}
+
+proc model::bench {} {
+  lassign [prepare] folder parameters program
   figures::print [dict merge [figures $program $parameters] [parameter_figures $parameters]]
 }
 
@@ -99,27 +103,9 @@ proc model::transistor_code {folder current} {
   puts $channel ".param iin=$current"
   close $channel
   set template [rerun::read_file [file join $root benches/conversion.sp]]
-  set runner [list model::conversion_deck $folder $template $header $current]
+  set runner [list rerun::ngspice $folder $template $header conversion_$current clock_edge 5n conversion.txt]
   set result [rerun::attempts $runner {5n 6n 7n 8n} figures::conversion]
   return [list [dict get $result code] [dict get $result reruns]]
-}
-
-proc model::conversion_deck {folder template header current edge} {
-  set deck [rerun::deck $template $header $::env(SIGNOFF_NETLIST) clock_edge 5n $edge]
-  set name conversion_${current}_$edge
-  set channel [open [file join $folder $name.sp] w]
-  puts $channel $deck
-  close $channel
-  set written [file join $folder conversion.txt]
-  file delete $written
-  catch {exec ngspice -b $name.sp >& [file join $folder $name.log] < /dev/null}
-  set log [rerun::read_file [file join $folder $name.log]]
-  if {![file exists $written]} {
-    return [list $log ""]
-  }
-  set kept [file join $folder $name.txt]
-  file rename -force $written $kept
-  return [list $log $kept]
 }
 
 # the model's first conversion after reset, as the transistor bench reads it
@@ -130,10 +116,7 @@ proc model::model_code {program parameters current} {
 
 proc model::agreement {} {
   variable agreement_currents
-  set folder [environment]
-  cd $folder
-  set parameters [characterise::run $folder]
-  set program [compile $folder]
+  lassign [prepare] folder parameters program
   set figures {}
   set worst 0
   set reruns 0
@@ -156,10 +139,7 @@ proc model::agreement {} {
 # frequencies and three amplitudes, and the search alone on ideal blocks
 proc model::records {} {
   variable root
-  set folder [environment]
-  cd $folder
-  set parameters [characterise::run $folder]
-  set program [compile $folder]
+  lassign [prepare] folder parameters program
   set ideal [file join $root model ideal_blocks.txt]
   set figures {}
   set sines {

@@ -118,9 +118,9 @@ proc rerun::offset_figures {values} {
   return $result
 }
 
-proc rerun::ngspice {folder template parameter first output value} {
-  set deck [deck $template $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $parameter $first $value]
-  set name run_${parameter}_$value
+proc rerun::ngspice {folder template header prefix parameter first output value} {
+  set deck [deck $template $header $::env(SIGNOFF_NETLIST) $parameter $first $value]
+  set name ${prefix}_${parameter}_$value
   set channel [open [file join $folder $name.sp] w]
   puts $channel $deck
   close $channel
@@ -150,7 +150,8 @@ proc rerun::main {arguments} {
   set template [read_file [file join $root [dict get $bench deck]]]
   set folder $::env(SIGNOFF_DIR)
   cd $folder
-  set runner [list rerun::ngspice $folder $template [dict get $bench parameter] [lindex $values 0] [dict get $bench output]]
+  set runner [list rerun::ngspice $folder $template $::env(SIGNOFF_HEADER) run [dict get $bench parameter] \
+    [lindex $values 0] [dict get $bench output]]
   figures::print [attempts $runner $values [dict get $bench figures]]
 }
 

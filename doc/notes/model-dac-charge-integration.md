@@ -24,4 +24,4 @@ Read that way, the switched drain is 1.4 to 1.5 fF at tt and ff_hot, over the 1.
 
 ## Fix
 
-Not applied, because it changes a row's bench and the drawn DAC. Integrating the node current on a capacitor, as the model deck does, makes the rows' figures independent of the time step, and the rows would then fail at tt and ff_hot until the switched drain of the DAC is brought within 1.3 fF. The model carries the measured q0 and csw for each edge at each corner, so its figures include this charge either way.
+`benches/blocks/dac_charge.sp` now integrates the node current on a capacitor by the simulator's own method, with `dpm` driven by the kit buffer, and its figures agree within 0.004 fC between `reltol=1e-4` and `1e-6`. The rows `charge_node_above` and `switched_drain` then fail at tt and ff_hot; the layout attempts and the pending rows are in `dac-switched-drain-charge.md`. The model carries the measured q0 and csw for each edge at each corner, so its figures include this charge either way.
