@@ -67,7 +67,10 @@ planted faults in ``signoff/necia.toml``. Its spec group took 1,316 s of wall ti
 runs of about 14 CPU-minutes each, and the faults 130 s. On 2 cores the same run should take about 65 minutes,
 inside CI's 120, and its CPU time is inside the plan's 200 CPU-minutes.
 
-An earlier run, before the model, agreement and flow benches, took 19.9 minutes and 74 CPU-minutes.
+A second run of the same benches, after the agreement's conversions were moved onto the rerun bench's own runner,
+took 28.8 minutes and 137.1 CPU-minutes with the same figures, the spec group 1,496 s of it while other work
+shared the machine. An earlier run, before the model, agreement and flow benches, took 19.9 minutes and 74
+CPU-minutes.
 
 Flow bench
 ----------
