@@ -5,7 +5,7 @@ BUILD := build
 CELLS := necia_bias necia_dac necia_integrator necia_midrail necia_comparator
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout snapshots logic test-logic logic-bench flow-bench test check convert dc-inputs recovery \
+.PHONY: all netlists layout snapshots logic test-logic logic-bench flow-bench test check convert dc-inputs second-trial \
   crossings records model-records plots datasheet-plots datasheet test-plots clean
 
 RTL := rtl/necia_ctrl.sv
@@ -108,8 +108,9 @@ crossings: all
 	signoff sim $(OFFLINE) conversion --corner ff_hot_low,ss_cold_high --at iin=-1.5e-8,0,1.5e-8 \
 	  -j $(JOBS) --out $(BUILD)/runs/crossings-conversion
 
-recovery: all
-	signoff sim $(OFFLINE) recovery --corner ss_cold --at margin=0.1,-0.1 -j 2 --out $(BUILD)/runs/recovery
+# trial 2 at code 96, a third of an lsb below the input, after the full-scale residue of trial 1
+second-trial: all
+	signoff sim $(OFFLINE) conversion --corner ss_cold --at iin=1.01e-8 -j 1 --out $(BUILD)/runs/second-trial
 
 # transistor records for the datasheet's plots, each headed by its run, corner, figures and schematic cells
 RECORDS := $(BUILD)/records
@@ -172,7 +173,8 @@ MODEL_RECORDS := $(BUILD)/runs/model-records
 model-records: all
 	signoff sim $(OFFLINE) model_records --corner ss_cold,tt,ff_hot -j $(JOBS) --out $(MODEL_RECORDS)
 	@mkdir -p $(BUILD)/records
-	cp $(addprefix $(MODEL_RECORDS)/spec/model_records/ss_cold/,model_ramp.txt model_linearity.txt model_sine.txt) $(BUILD)/records/
+	cp $(addprefix $(MODEL_RECORDS)/spec/model_records/ss_cold/,model_ramp.txt model_linearity.txt model_single_ramp.txt \
+	  model_single_linearity.txt model_sine.txt) $(BUILD)/records/
 
 clean:
 	rm -rf $(BUILD)

@@ -5,8 +5,7 @@ source [file join [file dirname [file normalize [info script]]] measure offset.t
 
 # Each bench names the parameter whose line is replaced on a rerun and the values tried in
 # turn. Neither the strobe's fall, which comes after the decision and before the clamp, nor
-# the clock's edges, which move every logic edge together, nor the start of the trials of a
-# circuit that has been awake since its operating point, can change a figure, but they take
+# the clock's edges, which move every logic edge together, can change a figure, but they take
 # Newton's iterations along another path through the edge where a run stopped.
 namespace eval rerun {
   variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,10 +15,6 @@ namespace eval rerun {
       deck benches/offset.sp output offset.txt figures rerun::offset_figures
       parameter strobe_fall values {5n 7n 10n 13n}
     }
-    conversion {
-      deck benches/conversion.sp output conversion.txt figures figures::conversion
-      parameter clock_edge values {5n 6n 7n 8n}
-    }
     conversion_waves {
       deck benches/records/conversion_waves.sp output conversion.txt figures figures::conversion
       parameter clock_edge values {5n 6n 7n 8n}
@@ -27,10 +22,6 @@ namespace eval rerun {
     first_trial {
       deck benches/first_trial.sp output first_trial.txt figures figures::first_trial
       parameter clock_edge values {5n 6n 7n 8n}
-    }
-    recovery {
-      deck benches/recovery.sp output recovery.txt figures figures::recovery
-      parameter awake values {20u 21.3u 22.7u 24.1u}
     }
   }
 }

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // codes of the model as a host reads them, one a conversion, for a dc level,
-// a sine or a slow ramp
+// a sine or a slow ramp, or one a reading for a ramp read with sleep between readings
 module model_record;
 
   localparam real CONVERSION_NS = 952e3;
@@ -28,6 +28,10 @@ module model_record;
   real ramp_from = -20.5e-9;
   real ramp_to = 20.5e-9;
 
+  // single shot: a reading every READING_NS, asleep from its code to the next reading
+  localparam real READING_NS = 1500e3;
+  localparam int READING_CLOCKS = 1300;
+
   // valid pulses seen since the last sample
   integer valids = 0;
 
@@ -47,14 +51,14 @@ module model_record;
     void'($value$plusargs("level=%g", level));
     void'($value$plusargs("amplitude=%g", amplitude));
     void'($value$plusargs("cycles=%g", cycles));
-    if (mode != "dc" && mode != "sine" && mode != "ramp")
+    if (mode != "dc" && mode != "sine" && mode != "ramp" && mode != "single")
       $fatal(1, "record: unknown mode %s", mode);
     if (conversions < 1 || skip < 0)
       $fatal(1, "record: bad conversion count");
     sample_rate = 1e9 / CONVERSION_NS;
 
     if (mode == "dc") converter.sensor_dc = level;
-    if (mode == "ramp") converter.sensor_dc = ramp_from;
+    if (mode == "ramp" || mode == "single") converter.sensor_dc = ramp_from;
     if (mode == "sine") begin
       converter.sensor_amplitude = amplitude;
       converter.sensor_frequency = cycles * sample_rate / conversions;
@@ -69,6 +73,11 @@ module model_record;
       $fwrite(file, "# frequency_hz = %.6f\n# amplitude_a = %g\n", converter.sensor_frequency, amplitude);
 
     #2300 rst_n = 1'b1;
+
+    if (mode == "single") begin
+      single_shot();
+      $finish;
+    end
 
     // the first valid fixes the phase of every later sample, 2 us after valid,
     // and each sample counts the valid pulses since the one before
@@ -95,10 +104,38 @@ module model_record;
         #(CONVERSION_NS);
     end
 
+    $fwrite(file, "# residue_v = %.6e\n", converter.difference);
     $fwrite(file, "# lost = %0d\n", lost);
     $fclose(file);
     $display("record: %0d conversions, %0d lost", conversions, lost);
     $finish;
   end
+
+  // Each reading wakes the converter, takes the first code after wake-up, 2 us after its
+  // valid, and sleeps until the next reading starts. A reading whose valid never comes is lost
+  task automatic single_shot();
+    real start;
+    integer waited;
+    start = $realtime;
+    converter.ramp_start = start * 1e-9;
+    converter.sensor_ramp = (ramp_to - ramp_from) / (conversions * READING_NS * 1e-9);
+    for (int index = 0; index < conversions; index++) begin
+      sleep = 1'b0;
+      waited = 0;
+      while (!valid && waited < READING_CLOCKS) begin
+        @(posedge clk);
+        waited++;
+      end
+      if (waited >= READING_CLOCKS) lost++;
+      #2000;
+      $fwrite(file, "%0d %.6f %0d %0d\n", index,
+              converter.sensor_current($realtime * 1e-9 - 479e-6) * 1e9, code, waited >= READING_CLOCKS);
+      sleep = 1'b1;
+      #(start + (index + 1) * READING_NS - $realtime);
+    end
+    $fwrite(file, "# lost = %0d\n", lost);
+    $fclose(file);
+    $display("record: %0d readings, %0d lost", conversions, lost);
+  endtask
 
 endmodule

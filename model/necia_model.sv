@@ -35,17 +35,17 @@ module necia_model #(
   endfunction
 
   // block parameters, read from the file named by +params
-  localparam int PARAMETERS = 21;
+  localparam int PARAMETERS = 22;
   string names [PARAMETERS] = '{
     "vdd", "v_return", "r_sensor", "c_node", "c_hold", "i_up", "i_down", "slope_up", "slope_down",
     "leak_node", "leak_hold", "q0_rise", "csw_rise", "q0_fall", "csw_fall", "vos", "noise_rms",
-    "v_div", "r_th", "c_mid", "r_on"
+    "v_div", "r_th", "r_th_clamp", "c_mid", "r_on"
   };
   real values [PARAMETERS];
 
   real vdd, v_return, r_sensor, c_node, c_hold, i_up, i_down, slope_up, slope_down;
   real leak_node, leak_hold, q0_rise, csw_rise, q0_fall, csw_fall, vos, noise_rms;
-  real v_div, r_th, c_mid, r_on;
+  real v_div, r_th, r_th_clamp, c_mid, r_on;
 
   task automatic read_parameters(input string path);
     integer file, count, index;
@@ -97,9 +97,11 @@ module necia_model #(
     noise_rms = values[16];
     v_div = values[17];
     r_th = values[18];
-    c_mid = values[19];
-    r_on = values[20];
-    if (c_node <= 0.0 || c_hold <= 0.0 || c_mid <= 0.0 || r_th <= 0.0 || r_on <= 0.0 || r_sensor <= 0.0)
+    r_th_clamp = values[19];
+    c_mid = values[20];
+    r_on = values[21];
+    if (c_node <= 0.0 || c_hold <= 0.0 || c_mid <= 0.0 || r_th <= 0.0 || r_th_clamp <= 0.0 || r_on <= 0.0
+        || r_sensor <= 0.0)
       $fatal(1, "model parameters: capacitances and resistances must be positive");
   endtask
 
@@ -169,11 +171,11 @@ module necia_model #(
       v_node = v_mid + clamp_drop(current + (v_return - v_mid) / r_sensor - leak_node);
       v_hold = v_mid - clamp_drop(leak_hold);
     end else if (was_clamped) begin
-      // node and hold ride on vmid through the reset switches
+      // node and hold ride on vmid through the reset switches, the stiff divider switched in
       total = c_mid + c_node + c_hold;
-      source = current + v_return / r_sensor + v_div / r_th - leak_node - leak_hold
+      source = current + v_return / r_sensor + v_div / r_th_clamp - leak_node - leak_hold
              + dac_node(was_dpm, 0.0) + dac_dump(was_dpm);
-      conductance = 1.0 / r_sensor + 1.0 / r_th;
+      conductance = 1.0 / r_sensor + 1.0 / r_th_clamp;
       v_mid = relax(v_mid, source, conductance, total, interval);
       v_node = v_mid + clamp_drop(current + (v_return - v_mid) / r_sensor - leak_node + dac_node(was_dpm, 0.0));
       v_hold = v_mid - clamp_drop(leak_hold);
@@ -225,14 +227,26 @@ module necia_model #(
   end
 
   // the strobe decides node against hold; the SR latch answers a few ns later
-  real difference;
+  real difference = 0.0;
   real threshold;
+  integer strobe_file = 0;
 
-  initial comp = 1'b0;
+  initial begin
+    string strobe_path;
+    comp = 1'b0;
+    if ($value$plusargs("strobes=%s", strobe_path)) begin
+      strobe_file = $fopen(strobe_path, "w");
+      if (strobe_file == 0)
+        $fatal(1, "model: cannot write %s", strobe_path);
+      $fwrite(strobe_file, "# time_s node_minus_hold_v\n");
+    end
+  end
 
   always @(posedge strobe) begin
     advance($realtime);
     difference = v_node - v_hold;
+    if (strobe_file != 0)
+      $fwrite(strobe_file, "%.9e %.6e\n", $realtime * 1e-9, difference);
     threshold = vos + noise_rms * gaussian();
     #4;
     if (!pd)

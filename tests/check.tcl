@@ -65,11 +65,40 @@ foreach test [lsort [glob tests/logic/tb_*.sv]] {
   count $name $ok
 }
 
-# sign-off, whole, on every configuration
+# Sign-off, whole, on every configuration, the configurations side by side. The whole circuit's
+# configuration takes most of the cores, each drawn cell's configuration one. The tests run
+# first, because the logic bench builds the same files as the logic tests
+proc start {config cores log} {
+  set command [list signoff run $config -j $cores]
+  return [open [list | sh -c "exec [join $command] > $log 2>&1 < /dev/null"] r]
+}
+
+proc finish {channel} {
+  set status 0
+  if {[catch {close $channel} message options]} {
+    set code [dict get $options -errorcode]
+    set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+  }
+  return $status
+}
+
+set runs {}
 foreach config [lsort [glob signoff/*.toml]] {
   if {[string match *.limits.toml $config]} continue
   set name [file rootname [file tail $config]]
-  lassign [step "signoff run $config" [list signoff run $config] build/check/signoff-$name.log] status text
+  set cores [expr {$name eq "necia" ? 6 : 1}]
+  set log build/check/signoff-$name.log
+  lappend runs [list $config $log [start $config $cores $log]]
+}
+
+foreach run $runs {
+  lassign $run config log channel
+  set name [file rootname [file tail $config]]
+  puts "== signoff run $config"
+  set status [finish $channel]
+  set channel [open $log]
+  set text [read $channel]
+  close $channel
   puts $text
   set last [lindex [split [string trim $text] "\n"] end]
   count "signoff $name" [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $last]}]

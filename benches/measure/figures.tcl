@@ -137,6 +137,58 @@ proc figures::conversion {values} {
     power_uw [expr {-[dict get $values current] * $supply * 1e6}]]
 }
 
+# The first two trials and vmid. Trial 2 tests the level that trial 1's decision left, which
+# the code's msb still holds, so its residue in lsb is the input's distance from that level.
+# vmid is judged against half the supply, as a host's sensor returns to it
+proc figures::trials {values code} {
+  variable lsb
+  variable midcode
+  variable window
+  require $values {supply input integrating first_residue second_residue release_mid standing_mid} trials
+  set supply [dict get $values supply]
+  set capacitance [dict get $values integrating]
+  if {$supply <= 0 || $capacitance <= 0} {
+    error "trials: supply $supply V, integrating capacitance $capacitance F"
+  }
+  set step [expr {$lsb * $window / $capacitance}]
+  set second_level [expr {($code & 64) + 32}]
+  set distance [expr {$midcode + [dict get $values input] / $lsb - $second_level}]
+  set second [expr {[dict get $values second_residue] / $step}]
+  return [dict create \
+    first_residue_mv [expr {1e3 * [dict get $values first_residue]}] \
+    second_residue_mv [expr {1e3 * [dict get $values second_residue]}] \
+    second_level $second_level \
+    second_residue_lsb $second \
+    second_error_lsb [expr {$second - $distance}] \
+    release_mid_offset_mv [expr {1e3 * ([dict get $values release_mid] - $supply / 2)}] \
+    vmid_offset_mv [expr {1e3 * ([dict get $values standing_mid] - $supply / 2)}]]
+}
+
+# a reading from wake-up to the first valid: its time, the power while waking and its energy
+proc figures::reading {values} {
+  require $values {supply wake_current reading_current reading_time wake_time} reading
+  set supply [dict get $values supply]
+  set time [dict get $values reading_time]
+  if {$supply <= 0 || $time <= 0 || [dict get $values wake_time] <= 0 || [dict get $values wake_time] >= $time} {
+    error "reading: supply $supply V, wake-up [dict get $values wake_time] s of a reading of $time s"
+  }
+  return [dict create \
+    reading_time_us [expr {1e6 * $time}] \
+    wake_power_uw [expr {-[dict get $values wake_current] * $supply * 1e6}] \
+    reading_energy_nj [expr {-[dict get $values reading_current] * $supply * $time * 1e9}]]
+}
+
+# the strobe's kickback on node and hold, in mV, where the deck reads it
+proc figures::kickback {values} {
+  set names {kick_node_first kick_hold_first kick_node_last kick_hold_last}
+  require $values $names kickback
+  set result {}
+  foreach name $names {
+    dict set result ${name}_mv [expr {1e3 * [dict get $values $name]}]
+  }
+  return $result
+}
+
 # time from release until every signal stays in its band about its final value;
 # bands are {column relative tolerance}, {column absolute tolerance} or
 # {column about:other tolerance}, the last about the other column's final value, and
@@ -253,28 +305,6 @@ proc figures::decision {values name supply where} {
   return [expr {$level >= 0.8}]
 }
 
-# the trial after a full-scale residue, with the input a margin in lsb above or below
-# that trial's level; its decision must follow the sign of the margin
-proc figures::recovery {values} {
-  require $values {margin node_first hold_first decided_first vmid_before vmid_release node_second hold_second decided_second supply} recovery
-  set supply [dict get $values supply]
-  if {$supply <= 0} {
-    error "recovery: supply $supply V"
-  }
-  if {[dict get $values margin] == 0} {
-    error "recovery: a margin of zero has no right decision"
-  }
-  if {![decision $values decided_first $supply recovery]} {
-    error "recovery: the full-scale first trial was decided below"
-  }
-  set expected [expr {[dict get $values margin] > 0}]
-  return [dict create \
-    first_residue_mv [expr {1e3 * ([dict get $values node_first] - [dict get $values hold_first])}] \
-    vmid_release_mv [expr {1e3 * ([dict get $values vmid_release] - [dict get $values vmid_before])}] \
-    residue_mv [expr {1e3 * ([dict get $values node_second] - [dict get $values hold_second])}] \
-    wrong_decision [expr {[decision $values decided_second $supply recovery] != $expected}]]
-}
-
 # the msb trial weighs the input against zero, so comp must follow the input's sign
 proc figures::first_trial {values} {
   variable lsb
@@ -302,7 +332,7 @@ proc figures::main {arguments} {
     lappend arguments $::env(SIGNOFF_DIR)
   }
   if {[llength $arguments] != 2} {
-    error "usage: figures.tcl conversion|first_trial|wakeup|sleep|recovery \[FOLDER\], the folder defaulting to SIGNOFF_DIR"
+    error "usage: figures.tcl conversion|first_trial|wakeup|sleep \[FOLDER\], the folder defaulting to SIGNOFF_DIR"
   }
   lassign $arguments kind folder
   switch -- $kind {
@@ -310,7 +340,6 @@ proc figures::main {arguments} {
     sleep { print [sleep [read_scalars [file join $folder sleep.txt]]] }
     wakeup { print [wakeups $folder] }
     first_trial { print [first_trial [read_scalars [file join $folder first_trial.txt]]] }
-    recovery { print [recovery [read_scalars [file join $folder recovery.txt]]] }
     default { error "unknown bench $kind" }
   }
 }

@@ -14,7 +14,7 @@ namespace eval characterise {
     leak_node A leak_hold A
     q0_rise C csw_rise F q0_fall C csw_fall F
     vos V noise_rms V
-    v_div V r_th ohm c_mid F r_on ohm
+    v_div V r_th ohm r_th_clamp ohm c_mid F r_on ohm
   }
 
   # Each deck names the parameter whose line a rerun replaces and the values tried in turn.
@@ -216,10 +216,16 @@ proc characterise::noise_rms {frequencies densities floor bandwidth} {
 
 # the figures of each deck
 
+# The clamped Thevenin resistance is read at 10 kHz with node and hold on vmid, so the sensor's
+# resistor, which the model carries apart, is taken out of it
 proc characterise::midrail {values} {
-  require $values {mid_low mid_zero mid_high mid_capacitance load return_level sensor_resistance supply} midrail
+  require $values {mid_low mid_zero mid_high mid_capacitance mid_conductance_clamp load return_level
+    sensor_resistance supply} midrail
   lassign [thevenin [dict get $values mid_low] [dict get $values mid_zero] [dict get $values mid_high] [dict get $values load]] level resistance
-  return [dict create v_div $level r_th $resistance \
+  set sensor [positive [dict get $values sensor_resistance] "sensor resistance"]
+  set clamped [expr {[dict get $values mid_conductance_clamp] - 1.0 / $sensor}]
+  positive $clamped "clamped vmid conductance"
+  return [dict create v_div $level r_th $resistance r_th_clamp [expr {1.0 / $clamped}] \
     mid_capacitance [positive [dict get $values mid_capacitance] "vmid capacitance"] \
     v_return [dict get $values return_level] r_sensor [dict get $values sensor_resistance] \
     vdd [dict get $values supply]]
@@ -331,7 +337,7 @@ proc characterise::check {values} {
     leak_node {-1e-8 1e-8} leak_hold {-1e-8 1e-8} \
     q0_rise {-1e-13 1e-13} csw_rise {-1e-13 1e-13} q0_fall {-1e-13 1e-13} csw_fall {-1e-13 1e-13} \
     vos {-0.05 0.05} noise_rms {1e-7 0.05} \
-    v_div [list [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]] r_th {1e3 1e8} r_on {10 1e7}]
+    v_div [list [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]] r_th {1e3 1e8} r_th_clamp {1e3 1e8} r_on {10 1e7}]
   foreach {name unit} $parameters {
     if {![dict exists $values $name]} {
       error "no value for $name"

@@ -43,6 +43,8 @@ let return_level = 0
 let sensor_resistance = 0
 let mid_conductance = 0
 let mid_capacitance = 0
+let mid_conductance_clamp = 0
+let mid_capacitance_clamp = 0
 let omega = 2 * pi * 10k
 
 * vmid with the load current out, none and in
@@ -60,7 +62,14 @@ ac lin 1 10k 10k
 let mid_conductance = real(1 / v(vmid))
 let mid_capacitance = imag(1 / v(vmid)) / omega
 
+* the same with the clamp closed, node and hold on vmid
+alter vclamp dc = $&supply
+ac lin 1 10k 10k
+let mid_conductance_clamp = real(1 / v(vmid))
+let mid_capacitance_clamp = imag(1 / v(vmid)) / omega
+
 setplot const
-print mid_low mid_zero mid_high mid_conductance mid_capacitance load return_level sensor_resistance supply > midrail.txt
+print mid_low mid_zero mid_high mid_conductance mid_capacitance mid_conductance_clamp mid_capacitance_clamp
++ load return_level sensor_resistance supply > midrail.txt
 .endc
 .end

@@ -143,8 +143,8 @@ def spans_high(times, signal, level):
     return [(times[first], times[last - 1]) for first, last in zip(changes[0::2], changes[1::2])]
 
 
-def read_ramp(folder):
-    record = read_record(os.path.join(folder, "model_ramp.txt"), names=["input_na", "code"])
+def read_ramp(folder, name="model_ramp.txt"):
+    record = read_record(os.path.join(folder, name), names=["input_na", "code"])
     record.comment("corner")
     whole_codes(record, record.column("code"))
     if np.any(np.diff(record.column("input_na")) < 0):
@@ -152,8 +152,8 @@ def read_ramp(folder):
     return record
 
 
-def read_linearity(folder):
-    record = read_record(os.path.join(folder, "model_linearity.txt"), names=["code", "dnl_lsb", "inl_lsb"])
+def read_linearity(folder, name="model_linearity.txt"):
+    record = read_record(os.path.join(folder, name), names=["code", "dnl_lsb", "inl_lsb"])
     record.comment("corner")
     if not np.array_equal(record.column("code"), np.arange(1, codes - 1)):
         raise RecordError(f"{record.path}: codes are not 1 to {codes - 2} in order")
@@ -247,8 +247,14 @@ def save(figure, images, name, caption, run):
     print(f"datasheet_plots: wrote {os.path.relpath(path, root)}")
 
 
-def plot_transfer(folder, images):
-    record = read_ramp(folder)
+# the two modes' ramps: conversions back to back, and readings with sleep between them
+ramp_files = {"continuous": "model_ramp.txt", "single shot": "model_single_ramp.txt"}
+linearity_files = {"continuous": "model_linearity.txt", "single shot": "model_single_linearity.txt"}
+read_words = {"continuous": "conversions", "single shot": "readings"}
+
+
+def plot_transfer(folder, images, mode="continuous"):
+    record = read_ramp(folder, ramp_files[mode])
     inputs = record.column("input_na")
     figure, (axes,) = new_figure()
     ideal_inputs = np.linspace(-20, 20, 4001)
@@ -259,26 +265,28 @@ def plot_transfer(folder, images):
     axes.set_ylabel("code")
     axes.set_xlim(-20.5, 20.5)
     axes.set_ylim(-2, codes + 1)
-    axes.set_title(f"Transfer characteristic, slow ramp, {len(inputs)} conversions")
+    axes.set_title(f"Transfer characteristic, {mode}, slow ramp, {len(inputs)} {read_words[mode]}")
     axes.legend(loc="upper left")
-    return lambda: save(figure, images, "transfer.png", model_source(record), record.comments.get("run"))
+    name = "transfer.png" if mode == "continuous" else "transfer_single_shot.png"
+    return lambda: save(figure, images, name, model_source(record), record.comments.get("run"))
 
 
-def plot_linearity(folder, images):
-    record = read_linearity(folder)
+def plot_linearity(folder, images, mode="continuous"):
+    record = read_linearity(folder, linearity_files[mode])
     code = record.column("code")
     figure, (dnl_axes, inl_axes) = new_figure(2)
     dnl = record.column("dnl_lsb")
     inl = record.column("inl_lsb")
     dnl_axes.bar(code, dnl, width=0.8, color="C0")
     dnl_axes.set_ylabel("DNL (LSB)")
-    dnl_axes.set_title(f"Linearity, DNL {dnl.min():+.2f} to {dnl.max():+.2f} LSB, "
+    dnl_axes.set_title(f"Linearity, {mode}, DNL {dnl.min():+.2f} to {dnl.max():+.2f} LSB, "
                        f"INL {inl.min():+.2f} to {inl.max():+.2f} LSB")
     inl_axes.plot(code, inl, color="C1", marker=".", markersize=3)
     inl_axes.set_ylabel("INL (LSB)")
     inl_axes.set_xlabel("code")
     inl_axes.set_xlim(0, codes - 1)
-    return lambda: save(figure, images, "linearity.png", model_source(record), record.comments.get("run"))
+    name = "linearity.png" if mode == "continuous" else "linearity_single_shot.png"
+    return lambda: save(figure, images, name, model_source(record), record.comments.get("run"))
 
 
 # one-sided amplitude of each bin against a full-scale sine of 64 codes
@@ -380,6 +388,8 @@ def plot_wakeup(folder, images):
 plots = {
     "transfer": plot_transfer,
     "linearity": plot_linearity,
+    "transfer_single_shot": lambda folder, images: plot_transfer(folder, images, "single shot"),
+    "linearity_single_shot": lambda folder, images: plot_linearity(folder, images, "single shot"),
     "spectrum": plot_spectrum,
     "conversion": plot_conversion,
     "wakeup": plot_wakeup,

@@ -185,7 +185,7 @@ test dac-sink-sign {a sink current read with the wrong sign fails} -body {
 
 proc midrail_values {} {
   dict create mid_low 0.571915 mid_zero 0.598333 mid_high 0.624751 mid_capacitance 1.0048e-11 \
-    load 40e-9 return_level 0.6 sensor_resistance 1e9 supply 1.2
+    mid_conductance_clamp 2.001e-6 load 40e-9 return_level 0.6 sensor_resistance 1e9 supply 1.2
 }
 
 proc noise_values {} {
@@ -224,8 +224,20 @@ proc all_figures {} {
 test parameters-sums {node and vmid capacitance take the dac's ports} -body {
   set values [characterise::parameters {*}[all_figures]]
   list [format %.6g [dict get $values c_node]] [format %.6g [dict get $values c_mid]] \
-    [format %.5g [dict get $values r_th]] [dict size $values]
-} -result {1.00039e-11 1.00512e-11 6.6045e+05 21}
+    [format %.5g [dict get $values r_th]] [format %.5g [dict get $values r_th_clamp]] [dict size $values]
+} -result {1.00039e-11 1.00512e-11 6.6045e+05 5e+05 22}
+
+test midrail-clamp-no-conductance {a mid-rail deck without its clamped conductance fails} -body {
+  set values [midrail_values]
+  dict unset values mid_conductance_clamp
+  characterise::midrail $values
+} -returnCodes error -match glob -result {midrail: no value for mid_conductance_clamp}
+
+test midrail-clamp-sensor-only {a clamped conductance no larger than the sensor's fails} -body {
+  set values [midrail_values]
+  dict set values mid_conductance_clamp 1e-9
+  characterise::midrail $values
+} -returnCodes error -match glob -result {clamped vmid conductance is*not positive}
 
 test parameters-supply {decks run at different supplies fail} -body {
   lassign [all_figures] midrail dac node noise
@@ -251,7 +263,7 @@ set scratch [file join /tmp characterise-test-[pid]]
 test params-good {a good file gives every name} -body {
   set values [characterise::read_params [case model_params_good.txt]]
   list [dict size $values] [dict get $values vdd] [format %.4g [dict get $values c_node]]
-} -result {21 1.2 1.008e-11}
+} -result {22 1.2 1.008e-11}
 
 test params-round-trip {the writer's file reads back the same values} -setup {
   file mkdir $scratch

@@ -212,42 +212,68 @@ test first-trial-missing {no comp fails} -body {
   figures::first_trial {supply 1.2 input 1.5e-8}
 } -returnCodes error -match glob -result {*no value for comp*}
 
-# recovery after a full-scale residue
-proc recovery_case {} {
-  return [figures::read_scalars [case recovery_above.txt]]
+# trials 1 and 2 and vmid: 3.81 mV a step on 10.5 pF, trial 2 at code 96 after a kept msb
+proc trials_case {} {
+  return [dict create supply 1.0 input 1.01e-8 integrating 10.5e-12 first_residue 0.1234 \
+    second_residue 1.2e-3 release_mid 0.554 standing_mid 0.512]
 }
 
-test recovery-known {residues and the mid-rail step in mV, a low decision on a margin above is wrong} -body {
-  set result [figures::recovery [recovery_case]]
-  list [format %.2f [dict get $result first_residue_mv]] [format %.2f [dict get $result vmid_release_mv]] \
-       [format %.2f [dict get $result residue_mv]] [dict get $result wrong_decision]
-} -result {240.76 55.76 -1.63 1}
+test trials-known {residues in mV and lsb, vmid against half the supply} -body {
+  set result [figures::trials [trials_case] 97]
+  list [format %.1f [dict get $result first_residue_mv]] [dict get $result second_level] \
+    [format %.3f [dict get $result second_residue_lsb]] [format %.3f [dict get $result second_error_lsb]] \
+    [format %.1f [dict get $result release_mid_offset_mv]] [format %.1f [dict get $result vmid_offset_mv]]
+} -result {123.4 96 0.315 -0.005 54.0 12.0}
 
-test recovery-below {the same low decision on a margin below is right} -body {
-  set values [recovery_case]
-  dict set values margin -0.1
-  dict get [figures::recovery $values] wrong_decision
-} -result 0
+test trials-msb-low {a dropped msb puts trial 2 at code 32} -body {
+  set values [trials_case]
+  dict set values input -1.01e-8
+  dict set values second_residue -1.2e-3
+  set result [figures::trials $values 31]
+  list [dict get $result second_level] [format %.3f [dict get $result second_error_lsb]]
+} -result {32 0.005}
 
-test recovery-high-above {a high decision on a margin above is right, and wrong below} -body {
-  set values [recovery_case]
-  dict set values decided_second 0.999
-  set above [dict get [figures::recovery $values] wrong_decision]
-  dict set values margin -0.1
-  list $above [dict get [figures::recovery $values] wrong_decision]
-} -result {0 1}
+test trials-vmid-sign {vmid below half the supply reads negative} -body {
+  set values [trials_case]
+  dict set values standing_mid 0.488
+  format %.1f [dict get [figures::trials $values 97] vmid_offset_mv]
+} -result -12.0
 
-test recovery-midlevel {a decision between the rails fails} -body {
-  set values [recovery_case]
-  dict set values decided_second 0.5
-  figures::recovery $values
-} -returnCodes error -match glob -result {*decided_second at 0.500*}
+test trials-missing {a missing vmid fails} -body {
+  set values [trials_case]
+  dict unset values release_mid
+  figures::trials $values 97
+} -returnCodes error -match glob -result {*no value for release_mid*}
 
-test recovery-missing {a missing value fails} -body {
-  set values [recovery_case]
-  dict unset values vmid_release
-  figures::recovery $values
-} -returnCodes error -match glob -result {*no value for vmid_release*}
+test trials-garbled-capacitance {an integrating capacitance of zero fails} -body {
+  set values [trials_case]
+  dict set values integrating 0
+  figures::trials $values 97
+} -returnCodes error -match glob -result {*integrating capacitance 0 F*}
+
+# a reading of 1113 us at 1.2 V drawing 0.7 uA, 0.9 uA during its first 160 us
+test reading-known {time, wake-up power and energy of a reading} -body {
+  set result [figures::reading {supply 1.2 wake_current -0.9e-6 reading_current -0.7e-6 reading_time 1113e-6 wake_time 160e-6}]
+  list [format %.1f [dict get $result reading_time_us]] [format %.3f [dict get $result wake_power_uw]] \
+    [format %.4f [dict get $result reading_energy_nj]]
+} -result {1113.0 1.080 0.9349}
+
+test reading-order {a wake-up longer than the reading fails} -body {
+  figures::reading {supply 1.2 wake_current -0.9e-6 reading_current -0.7e-6 reading_time 100e-6 wake_time 160e-6}
+} -returnCodes error -match glob -result {reading: *}
+
+test reading-missing {a missing reading current fails} -body {
+  figures::reading {supply 1.2 wake_current -0.9e-6 reading_time 1113e-6 wake_time 160e-6}
+} -returnCodes error -match glob -result {*no value for reading_current*}
+
+test kickback-known {kickback in mV, each input with its own sign} -body {
+  set result [figures::kickback {kick_node_first -9.4e-3 kick_hold_first -6.6e-3 kick_node_last -7e-3 kick_hold_last -7.2e-3}]
+  lmap name {kick_node_first_mv kick_hold_first_mv kick_node_last_mv kick_hold_last_mv} {format %.1f [dict get $result $name]}
+} -result {-9.4 -6.6 -7.0 -7.2}
+
+test kickback-missing {a missing hold reading fails} -body {
+  figures::kickback {kick_node_first -9.4e-3 kick_node_last -7e-3 kick_hold_last -7.2e-3}
+} -returnCodes error -match glob -result {*no value for kick_hold_first*}
 
 # sleep
 test sleep-sign {a supply source delivering 5 nA reads 5 nA} -body {

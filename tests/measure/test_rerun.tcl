@@ -87,7 +87,7 @@ test attempts-conversion {a conversion's figures come through the conversion's o
 
 test main-unknown-bench {an unknown bench fails} -body {
   rerun::main no_such_bench
-} -returnCodes error -match glob -result {usage: rerun.tcl offset|conversion|conversion_waves|first_trial|recovery}
+} -returnCodes error -match glob -result {usage: rerun.tcl offset|conversion_waves|first_trial}
 
 set failures $::tcltest::numTests(Failed)
 cleanupTests

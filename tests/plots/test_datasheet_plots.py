@@ -37,6 +37,9 @@ def write_model_records(folder, frequency=29.748):
     write(os.path.join(folder, "model_ramp.txt"), ["corner = ss_cold"], zip(np.round(inputs, 4), codes))
     write(os.path.join(folder, "model_linearity.txt"), ["corner = ss_cold"],
           [(code, 0.1, -0.2) for code in range(1, 127)])
+    write(os.path.join(folder, "model_single_ramp.txt"), ["corner = ss_cold"], zip(np.round(inputs, 4), codes))
+    write(os.path.join(folder, "model_single_linearity.txt"), ["corner = ss_cold"],
+          [(code, -0.15, 0.2) for code in range(1, 127)])
     write(os.path.join(folder, "model_sine.txt"),
           ["corner = ss_cold", f"frequency_hz = {frequency}", "sample_rate_hz = 1050.42", "sndr_db = 40.5"],
           enumerate(sine_codes(57.6, 29).astype(int)))
@@ -98,6 +101,19 @@ class Plots(unittest.TestCase):
             path = os.path.join(self.images, name)
             self.assertEqual(png_size(path), (600, 400))
             self.assertLess(os.path.getsize(path), 100_000)
+
+    def test_single_shot_plots_written(self):
+        result = run(self.records, self.images, "transfer_single_shot", "linearity_single_shot")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        for name in ("transfer_single_shot.png", "linearity_single_shot.png"):
+            self.assertEqual(png_size(os.path.join(self.images, name)), (600, 400))
+        self.assertFalse(os.path.exists(os.path.join(self.images, "transfer.png")))
+
+    def test_single_shot_missing_record_fails(self):
+        os.remove(os.path.join(self.records, "model_single_linearity.txt"))
+        result = run(self.records, self.images, "linearity_single_shot")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("missing", result.stderr)
 
     def test_missing_record_writes_nothing(self):
         os.remove(os.path.join(self.records, "model_sine.txt"))
