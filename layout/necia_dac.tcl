@@ -36,8 +36,8 @@ proc pin {layer x y name} {
     port make
 }
 
-# row order of both mirrors, bottom to top: dummy, five reference halves, two output halves, five reference halves, dummy
-set order {d r r r r r o o r r r r r d}
+# row order of both mirrors, bottom to top: dummy, two reference halves, two output halves, two reference halves, dummy
+set order {d r r o o r r d}
 set rows [llength $order]
 
 # pmos source mirror, each half unit two 2 x 10 um segments and a 0.25 x 1 um cascode
@@ -93,8 +93,8 @@ tap nsc nsd -1.8 -1.2 -1.0 [expr {$ptop + 0.4}]
 rect metal1 -1.8 -0.6 -0.3 [expr {$ptop + 0.4}]
 tap nsc nsd -1.8 -1.2 [expr {$pright + 0.5}] -0.9
 tap nsc nsd -1.8 [expr {$ptop + 0.4}] [expr {$pright + 0.5}] [expr {$ptop + 0.7}]
-set gap_low [expr {6 * $ppitch + 0.9}]
-set gap_high [expr {7 * $ppitch + 1.8}]
+set gap_low [expr {[lindex $pouts 0] + 0.9}]
+set gap_high [expr {[lindex $pouts 1] + 1.8}]
 tap nsc nsd [expr {$pright + 0.2}] -0.9 [expr {$pright + 0.5}] $gap_low
 tap nsc nsd [expr {$pright + 0.2}] $gap_high [expr {$pright + 0.5}] [expr {$ptop + 0.4}]
 

@@ -1,6 +1,5 @@
 * necia_dac currents against the reference currents that enter it, and against node voltage
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/spice/necia_bias.spice
 .csparam vdd={vdd}
 
 vdda vdda 0 {vdd}
@@ -39,7 +38,7 @@ meas dc up_high find iup at=$&high
 meas dc ibn_mid find i(vibn) at=$&mid
 meas dc iref_up find i(viref) at=$&mid
 meas dc dump_up find i(vdump) at=$&mid
-let up_error_pct = (up_mid/(ibn_mid/5) - 1)*100
+let up_error_pct = (up_mid/(ibn_mid/2) - 1)*100
 let up_chain_pct = (up_mid/(iref_up/5) - 1)*100
 let up_low_pct = (up_low/up_mid - 1)*100
 let up_high_pct = (up_high/up_mid - 1)*100
@@ -62,7 +61,7 @@ meas dc down_high find idown at=$&high
 meas dc ibp_mid find i(vibp) at=$&mid
 meas dc iref_down find i(viref) at=$&mid
 meas dc dump_down find i(vdump) at=$&mid
-let down_error_pct = (down_mid/(ibp_mid/5) - 1)*100
+let down_error_pct = (down_mid/(ibp_mid/2) - 1)*100
 let down_chain_pct = (down_mid/(iref_down/5) - 1)*100
 let down_low_pct = (down_low/down_mid - 1)*100
 let down_high_pct = (down_high/down_mid - 1)*100

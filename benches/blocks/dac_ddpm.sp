@@ -1,6 +1,5 @@
 * necia_dac net node current under the ddpm sequence of a code
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/spice/necia_bias.spice
 .csparam vdd={vdd}
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * the tighter abstol and chgtol avoid a timestep failure on ibp at ss_cold

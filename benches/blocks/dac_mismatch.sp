@@ -1,6 +1,5 @@
 * up/down current mismatch estimate from simulated gm/id and the kit Pelgrom figures
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/spice/necia_bias.spice
 .csparam vdd={vdd}
 .option method=gear reltol=1e-4
 
@@ -108,9 +107,9 @@ set bias_p_top = "$&slope"
 * kit Pelgrom figures in V um, gate areas in um2
 let an = 3.9m
 let ap = 2.2m
-* two output and ten reference half units, each with its own cascode
-let dac_n = ($dac_n_mirror^2*an^2/32 + $dac_n_cascode^2*an^2/1.25)*(1/2 + 1/10)
-let dac_p = ($dac_p_mirror^2*ap^2/40 + $dac_p_cascode^2*ap^2/0.25)*(1/2 + 1/10)
+* two output and four reference half units, each with its own cascode
+let dac_n = ($dac_n_mirror^2*an^2/32 + $dac_n_cascode^2*an^2/1.25)*(1/2 + 1/4)
+let dac_p = ($dac_p_mirror^2*ap^2/40 + $dac_p_cascode^2*ap^2/0.25)*(1/2 + 1/4)
 let bias_n = 2*($bias_n_stack^2*an^2/300 + $bias_n_top^2*an^2/16 + $bias_n_cut^2*an^2/0.13)
 let bias_p = 2*($bias_p_stack^2*ap^2/120 + $bias_p_top^2*ap^2/8)
 let gm_id_dac_n = $dac_n_mirror

@@ -1,6 +1,5 @@
 * necia_dac currents after power-down release
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/spice/necia_bias.spice
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}

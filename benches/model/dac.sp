@@ -1,4 +1,4 @@
-* necia_dac for the model: currents and slopes at vmid, port capacitances, charge per dpm transition
+* necia_dac for the model and its charge rows: currents and slopes at vmid, port capacitances, charge per dpm transition
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/sources.inc
 
@@ -161,5 +161,29 @@ let fall_above_level = levels[1]
 let rise_below_level = levels[2]
 let fall_below_level = levels[3]
 print up_low up_mid up_high down_low down_mid down_high node_port_up node_port_down dump_port_up dump_port_down rise_above fall_above rise_below fall_below rise_above_level fall_above_level rise_below_level fall_below_level swing supply > dac.txt
+
+* The charge rows of necia_dac are judged on these edges. Each edge's charge is a line in
+* dump - node through its two measured levels, read at exactly 75 mV, since the dump follows
+* vmid between edges
+let csw_rise = (rise_below - rise_above) / (rise_below_level - rise_above_level)
+let csw_fall = (fall_below - fall_above) / (fall_below_level - fall_above_level)
+let q0_rise = rise_above - csw_rise * rise_above_level
+let q0_fall = fall_above - csw_fall * fall_above_level
+let q_rise_above_fc = (q0_rise - csw_rise * offset) * 1e15
+let q_fall_above_fc = (q0_fall - csw_fall * offset) * 1e15
+let q_rise_below_fc = (q0_rise + csw_rise * offset) * 1e15
+let q_fall_below_fc = (q0_fall + csw_fall * offset) * 1e15
+let q_mean_above_fc = (q_rise_above_fc + q_fall_above_fc) / 2
+let q_mean_below_fc = (q_rise_below_fc + q_fall_below_fc) / 2
+let q_mean_level_fc = (q0_rise + q0_fall) / 2 * 1e15
+let switched_cap_ff = (csw_rise + csw_fall) / 2 * 1e15
+echo q_rise_above_fc = $&q_rise_above_fc
+echo q_fall_above_fc = $&q_fall_above_fc
+echo q_rise_below_fc = $&q_rise_below_fc
+echo q_fall_below_fc = $&q_fall_below_fc
+echo q_mean_above_fc = $&q_mean_above_fc
+echo q_mean_below_fc = $&q_mean_below_fc
+echo q_mean_level_fc = $&q_mean_level_fc
+echo switched_cap_ff = $&switched_cap_ff
 .endc
 .end
