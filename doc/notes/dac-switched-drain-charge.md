@@ -48,6 +48,18 @@ Three layout changes were measured with the bench above on the extracted DAC wit
 
 The metal3 bars remove only 0.06 fF. The slow gate edges take the switched drain within 1.3 fF, and the PMOS length of the second inverter sets the mean at zero offset through the difference of its rise and fall delays, so the mean depends on the corner. With 6 um the charge misses at ff_hot above dump and at ss_cold below it, and with 7 um (netlist edited by hand, not drawn) ss_cold reads +0.135 fC. The inverters on vdda also add leakage in power-down, and their slower switch edges were not run through the sleep, DDPM or conversion benches, so none of the three was kept and the drawn DAC is unchanged. Moving the switches nearer the output cascodes and sharing drain diffusion were not tried.
 
+## One deck
+
+`benches/blocks/dac_charge.sp` started dpm's fall 5 ns after the time its windows assumed, which put −0.20 fC on every falling edge (`dac-charge-deck-fall-edge.md`). The mean of −0.1 fC at zero offset that the figures above show, and that the attempts chased, came from that and not from the buffer's edge. The rows are now judged on `benches/model/dac.sp`, with the dump on the drawn divider and each edge read at exactly 75 mV. On the DAC with two reference units, extracted, and a schematic bias stand-in that feeds it 40 nA (`signoff run signoff/necia_dac.toml`):
+
+| corner | q_mean_above_fc | q_mean_below_fc | q_mean_level_fc | switched_cap_ff |
+|---|---|---|---|---|
+| tt | −0.107 | +0.118 | +0.005 | 1.50 |
+| ss_cold | −0.071 | +0.016 | −0.028 | 0.58 |
+| ff_hot | −0.098 | +0.117 | +0.010 | 1.43 |
+
+The mean at zero offset is within 0.03 fC at every corner, so the rows now miss by the switched drain alone, 1.50 fF at tt against 1.3 fF. The tt netlist was split by hand to see where it lies: without the wire capacitances on `psw` and `nsw` the bench reads 0.81 fF, and without the junction areas of the devices on them 1.20 fF. The drawn wire therefore carries 0.69 fF, the six drain junctions 0.30 fF, and the gates and channels of the switches and cascodes the remaining 0.51 fF. The largest wire terms are `psw` to vdda (0.41 fF, the cascode stubs and the run over the n-well) and `nsw` to vss (0.28 fF). Each switched net already runs the shortest tree that joins two output rows 3.1 um apart to its two switches, so a layout trim alone cannot remove the 0.25 fF needed. No layout attempt was made on this deck. The next step is a change of the switches, either beside each output cascode so that the row-to-row run carries the unswitched cascode sources, or behind the cascodes, where the switched node moves only by the cascode's own gate drive.
+
 ## Status
 
-The rows `charge_node_above` (-0.205 fC at tt on the kept layout, best attempt -0.107 fC) and `switched_drain` (1.47 fF at tt on the kept layout, 1.13 fF in attempt 3) stand unmet in `signoff/pending`. The mean at zero offset, about -0.1 fC with the kit buffer's fast edge, is the larger part. The model carries the charge that `benches/model/dac.sp` measures for each edge at each corner, and its SNDR and DNL include it (`doc/runs.rst`). That deck reads about 0.1 fC less negative at zero offset than `dac_charge.sp` at tt, although both drive `dpm` through the buffer. The difference, possibly the model deck's dump following vmid between edges, was not resolved.
+The rows `charge_node_above` (−0.107 fC at tt), `charge_node_below` (+0.118 fC at tt and +0.117 fC at ff_hot) and `switched_drain` (1.50 fF at tt, 1.43 fF at ff_hot) stand unmet in `signoff/pending`, judged on the one deck. The model carries the charge that the same deck measures for each edge at each corner.
