@@ -8,11 +8,11 @@ rsensor node return 1g
 .ends bench_sensor
 
 * 100 nA reference fed from vdda with 1 Gohm and 1 pF, following enable with a 1 us edge
-.subckt bench_reference vdda iref enable
+.subckt bench_reference vdda iref enable current=100n
 benable enable_raw 0 v=v(enable)/{vdd}
 rfollow enable_raw enable_rc 1meg
 cfollow enable_rc 0 0.45p
-bref vdda iref i=100n*min(max(v(enable_rc),0),1)
+bref vdda iref i={current}*min(max(v(enable_rc),0),1)
 rref vdda iref 1g
 cref vdda iref 1p
 .ends bench_reference
