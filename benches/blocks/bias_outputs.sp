@@ -1,4 +1,4 @@
-* necia_bias output currents against the current that enters iref, loaded by necia_dac
+* necia_bias output currents against 0.4 of the current that enters iref, loaded by necia_dac
 .csparam vdd={vdd}
 .include $ROOT/benches/sources.inc
 .option method=gear reltol=1e-4 abstol=1e-14
@@ -30,8 +30,8 @@ let k = length(v(vdda)) - 1
 let iref_na = i(viref)[k]*1e9
 let ibn_na = i(vibn)[k]*1e9
 let ibp_na = i(vibp)[k]*1e9
-let ibn_err_pct = (ibn_na/iref_na - 1)*100
-let ibp_err_pct = (ibp_na/iref_na - 1)*100
+let ibn_err_pct = (ibn_na/(0.4*iref_na) - 1)*100
+let ibp_err_pct = (ibp_na/(0.4*iref_na) - 1)*100
 let ratio_pct = (ibn_na/ibp_na - 1)*100
 let iref_headroom_v = v(vdda)[k] - v(iref)[k]
 * the generator's 1 Gohm adds (vdda - v(iref))/1 Gohm to its 100 nA; reported, not trimmed
@@ -43,10 +43,8 @@ let vcasp_v = v(vcasp)[k]
 let ibn_v = v(ibn)[k]
 let ibp_v = v(ibp)[k]
 * stack drains of the outputs against the reference diode's
-let n2_drain_mv = (v(xbias.nn2_d)[k] - ngate_v)*1000
+let n2_drain_mv = (v(xbias.nn2a_d)[k] - ngate_v)*1000
 let n3_drain_mv = (v(xbias.nn3_d)[k] - ngate_v)*1000
-let dac_n_mirror_vds = v(xdac.nrm)[k]
-let dac_p_mirror_vsd = v(vdda)[k] - v(xdac.prm)[k]
 echo iref_na = $&iref_na
 echo ibn_na = $&ibn_na
 echo ibp_na = $&ibp_na
@@ -63,7 +61,5 @@ echo ibn_v = $&ibn_v
 echo ibp_v = $&ibp_v
 echo n2_drain_mv = $&n2_drain_mv
 echo n3_drain_mv = $&n3_drain_mv
-echo dac_n_mirror_vds = $&dac_n_mirror_vds
-echo dac_p_mirror_vsd = $&dac_p_mirror_vsd
 .endc
 .end
