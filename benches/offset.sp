@@ -63,7 +63,7 @@ iprobe_hold 0 hold pwl(0 0 {probe_at} 0 {probe_at+10n} {ical} {probe_at+0.99u} {
 + {probe_at+1.01u} {-ical} {probe_at+1.99u} {-ical} {probe_at+2u} 0)
 
 * blocks
-xmid vdda 0 pd vmid necia_midrail
+xmid vdda 0 pd pd_b clamp clamp_b vmid necia_midrail
 xint vdda 0 node hold vmid clamp clamp_b necia_integrator
 xcmp vdda 0 node hold strobe pd pd_b comp necia_comparator
 xbcmp comp_buf comp vddd 0 sg13g2_buf_1

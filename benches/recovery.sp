@@ -50,7 +50,7 @@ xsensor node sensor_return bench_sensor current={sensor}
 xbias vdda 0 iref pd pd_b ibn ibp vcasn vcasp necia_bias
 xdac vdda 0 ibn ibp vcasn vcasp dpm pd pd_b node vmid necia_dac
 xint vdda 0 node hold vmid clamp clamp_b necia_integrator
-xmid vdda 0 pd vmid necia_midrail
+xmid vdda 0 pd pd_b clamp clamp_b vmid necia_midrail
 xcmp vdda 0 node hold strobe pd pd_b comp necia_comparator
 xbcmp comp_buf comp vddd 0 sg13g2_buf_1
 

@@ -38,7 +38,7 @@ xdac vdda 0 ibn_dac ibp_dac vcasn vcasp dpm pd pd_b node_dac dump_dac necia_dac
 vup node_dac node 0
 vdown dump_dac vmid 0
 xint vdda 0 node hold vmid clamp clamp_b necia_integrator
-xmid vdda 0 pd vmid necia_midrail
+xmid vdda 0 pd pd_b clamp clamp_b vmid necia_midrail
 xcmp vdda 0 node hold strobe pd pd_b comp necia_comparator
 xbcmp comp_buf comp vddd 0 sg13g2_buf_1
 

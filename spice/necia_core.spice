@@ -28,6 +28,6 @@ xbref iref_en iref_en_l vddd vss sg13g2_buf_1
 xbias vdda vss iref pd pd_b ibn ibp vcasn vcasp necia_bias
 xdac vdda vss ibn ibp vcasn vcasp dpm pd pd_b iin vmid necia_dac
 xint vdda vss iin hold vmid clamp clamp_b necia_integrator
-xmid vdda vss pd vmid necia_midrail
+xmid vdda vss pd pd_b clamp clamp_b vmid necia_midrail
 xcmp vdda vss iin hold strobe pd pd_b comp necia_comparator
 .ends necia_core

@@ -17,6 +17,11 @@ vpd pd_in 0 0
 xbpd pd pd_in vddd 0 sg13g2_buf_1
 xipd pd_b pd_in vddd 0 sg13g2_inv_1
 
+* clamp open, as during a trial
+vclamp clamp_in 0 0
+xbcl clamp clamp_in vddd 0 sg13g2_buf_1
+xicl clamp_b clamp_in vddd 0 sg13g2_inv_1
+
 * dpm through 1 kohm and the kit buffer that drives it in the core. It stays low in the dc
 * analyses unless altered, and rises and falls once in the transient
 vdpm dpm_source 0 dc 0 pwl(0 0 {rise_at} 0 {rise_at+5n} {vdd} {fall_at} {vdd} {fall_at+5n} 0)
@@ -27,7 +32,7 @@ xbdpm dpm dpm_in vddd 0 sg13g2_buf_1
 venable iref_en 0 {vdd}
 xreference vdda iref iref_en bench_reference
 xbias vdda 0 iref pd pd_b ibn ibp vcasn vcasp necia_bias
-xmid vdda 0 pd vmid necia_midrail
+xmid vdda 0 pd pd_b clamp clamp_b vmid necia_midrail
 xdac vdda 0 ibn ibp vcasn vcasp dpm pd pd_b node dump necia_dac
 
 * The node is held at fixed levels about vmid, since a node that followed vmid, which relaxes for

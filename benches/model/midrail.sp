@@ -12,16 +12,23 @@ vddd vddd 0 {vdd}
 * pd low and the clamp open, through kit buffers on vddd
 vpd pd_in 0 0
 xbpd pd pd_in vddd 0 sg13g2_buf_1
+xipd pd_b pd_in vddd 0 sg13g2_inv_1
 vclamp clamp_in 0 0
 xbcl clamp clamp_in vddd 0 sg13g2_buf_1
 xicl clamp_b clamp_in vddd 0 sg13g2_inv_1
+
+* The mid-rail's clamp has its own buffers, raised for the clamp figures alone, so that those
+* hold the stiff divider without the node and hold, which the model shares at the clamp itself
+vclamp_mid clamp_mid_in 0 0
+xbcl_mid clamp_mid clamp_mid_in vddd 0 sg13g2_buf_1
+xicl_mid clamp_mid_b clamp_mid_in vddd 0 sg13g2_inv_1
 
 * The divider with the clamp switches on vmid. The hold is parked like the node, through
 * 1 Gohm to the sensor's return, because a floating hold leaves the operating point undefined
 vreturn sensor_return 0 {vdd/2}
 xsensor node sensor_return bench_sensor current=0
 rpark hold sensor_return 1g
-xmid vdda 0 pd vmid necia_midrail
+xmid vdda 0 pd pd_b clamp_mid clamp_mid_b vmid necia_midrail
 xint vdda 0 node hold vmid clamp clamp_b necia_integrator
 
 * test current into vmid
@@ -43,6 +50,8 @@ let return_level = 0
 let sensor_resistance = 0
 let mid_conductance = 0
 let mid_capacitance = 0
+let mid_conductance_clamp = 0
+let mid_capacitance_clamp = 0
 let omega = 2 * pi * 10k
 
 * vmid with the load current out, none and in
@@ -60,7 +69,13 @@ ac lin 1 10k 10k
 let mid_conductance = real(1 / v(vmid))
 let mid_capacitance = imag(1 / v(vmid)) / omega
 
+* the same with the stiff divider in
+alter vclamp_mid dc = $&supply
+ac lin 1 10k 10k
+let mid_conductance_clamp = real(1 / v(vmid))
+let mid_capacitance_clamp = imag(1 / v(vmid)) / omega
+
 setplot const
-print mid_low mid_zero mid_high mid_conductance mid_capacitance load return_level sensor_resistance supply > midrail.txt
+print mid_low mid_zero mid_high mid_conductance mid_capacitance mid_conductance_clamp mid_capacitance_clamp load return_level sensor_resistance supply > midrail.txt
 .endc
 .end

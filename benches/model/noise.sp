@@ -52,7 +52,7 @@ vdn_held dn_level 0 dc {vdd}
 rdn_held dn_level xcmp.dn 1e15 noisy=0
 
 * blocks
-xmid vdda 0 pd vmid necia_midrail
+xmid vdda 0 pd pd_b clamp clamp_b vmid necia_midrail
 xint vdda 0 node hold vmid clamp clamp_b necia_integrator
 xcmp vdda 0 inp hold strobe pd pd_b comp necia_comparator
 xbcmp comp_buf comp vddd 0 sg13g2_buf_1
