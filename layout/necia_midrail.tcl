@@ -327,9 +327,9 @@ port_label pd_b metal3 [expr {$edge_right - 0.3}] $pd_b_y
 port_label vmid metal4 $drop_x [expr {$track_y(vmid,top) - 1.0}]
 
 # the implants last, over the whole row
-implant_cell build/layout/necia_midrail_implants.gds necia_midrail_implants $implants
+implant_cell build/layout/midrail_implants.gds necia_midrail_implants $implants
 gds readonly true
-gds read build/layout/necia_midrail_implants.gds
+gds read build/layout/midrail_implants.gds
 load necia_midrail
 box 0 0 0 0
 getcell necia_midrail_implants
