@@ -216,15 +216,13 @@ proc characterise::noise_rms {frequencies densities floor bandwidth} {
 
 # the figures of each deck
 
-# The clamped Thevenin resistance is read at 10 kHz with node and hold on vmid, so the sensor's
-# resistor, which the model carries apart, is taken out of it
+# The clamped Thevenin resistance is read at 10 kHz with the stiff divider switched in and node
+# and hold left off vmid, since the model shares their charge at the clamp itself
 proc characterise::midrail {values} {
   require $values {mid_low mid_zero mid_high mid_capacitance mid_conductance_clamp load return_level
     sensor_resistance supply} midrail
   lassign [thevenin [dict get $values mid_low] [dict get $values mid_zero] [dict get $values mid_high] [dict get $values load]] level resistance
-  set sensor [positive [dict get $values sensor_resistance] "sensor resistance"]
-  set clamped [expr {[dict get $values mid_conductance_clamp] - 1.0 / $sensor}]
-  positive $clamped "clamped vmid conductance"
+  set clamped [positive [dict get $values mid_conductance_clamp] "clamped vmid conductance"]
   return [dict create v_div $level r_th $resistance r_th_clamp [expr {1.0 / $clamped}] \
     mid_capacitance [positive [dict get $values mid_capacitance] "vmid capacitance"] \
     v_return [dict get $values return_level] r_sensor [dict get $values sensor_resistance] \

@@ -185,7 +185,7 @@ test dac-sink-sign {a sink current read with the wrong sign fails} -body {
 
 proc midrail_values {} {
   dict create mid_low 0.571915 mid_zero 0.598333 mid_high 0.624751 mid_capacitance 1.0048e-11 \
-    mid_conductance_clamp 2.001e-6 load 40e-9 return_level 0.6 sensor_resistance 1e9 supply 1.2
+    mid_conductance_clamp 2e-6 load 40e-9 return_level 0.6 sensor_resistance 1e9 supply 1.2
 }
 
 proc noise_values {} {
@@ -233,9 +233,9 @@ test midrail-clamp-no-conductance {a mid-rail deck without its clamped conductan
   characterise::midrail $values
 } -returnCodes error -match glob -result {midrail: no value for mid_conductance_clamp}
 
-test midrail-clamp-sensor-only {a clamped conductance no larger than the sensor's fails} -body {
+test midrail-clamp-negative {a clamped conductance read with the wrong sign fails} -body {
   set values [midrail_values]
-  dict set values mid_conductance_clamp 1e-9
+  dict set values mid_conductance_clamp -2e-6
   characterise::midrail $values
 } -returnCodes error -match glob -result {clamped vmid conductance is*not positive}
 
