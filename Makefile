@@ -103,7 +103,7 @@ dc-inputs: all
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 crossings: all
-	signoff sim $(OFFLINE) iref_input bias_wakeup dac_current integrator_ratio comparator_window wakeup \
+	signoff sim $(OFFLINE) iref_input bias_ratio bias_wakeup dac_current midrail_level integrator_ratio comparator_window wakeup \
 	  --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/runs/crossings
 	signoff sim $(OFFLINE) conversion --corner ff_hot_low,ss_cold_high --at iin=-1.5e-8,0,1.5e-8 \
 	  -j $(JOBS) --out $(BUILD)/runs/crossings-conversion
