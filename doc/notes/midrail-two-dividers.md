@@ -57,7 +57,7 @@ From `signoff sim signoff/necia_midrail.toml midrail_level`, on the extracted ce
 
 Averaged over a trial at tt (7.5 of 136 clocks with the stiff divider in) the mid-rail draws 0.370 uA, 0.44 uW at 1.2 V, against 0.45 uA as first drawn. The always-on part alone is 0.342 uA. Any always-on divider that keeps vmid within 25 mV at 20 nA at ss_cold draws at least about 0.32 uA at tt, so the mid-rail budget of 0.25 uA cannot be met by a divider. A class-AB follower from a high-resistance divider is the design that could.
 
-`benches/model/midrail.sp` prints `mid_conductance_clamp` and `mid_capacitance_clamp` beside the open-clamp figures, measured with the mid-rail's own clamp inputs high and the integrator's switches open. On the schematic at tt these were 2.85 uS and 10.06 pF, against 1.14 uS and 10.11 pF with the clamp open.
+`benches/model/midrail.sp` prints `mid_conductance_clamp` and `mid_capacitance_clamp` beside the open-clamp figures, measured with the mid-rail's own clamp inputs high and the integrator's switches open. In the model's command bench at tt (`signoff sim signoff/necia.toml model --corner tt`, extracted mid-rail) these were 2.85 uS and 10.13 pF, against 1.14 uS and 10.19 pF with the clamp open. The model itself does not read the clamp figures yet; it gave 40.8 dB SNDR and 0.13 LSB DNL at tt in that run, with R_th 0.877 Mohm.
 
 Whole-circuit runs through `signoff sim signoff/necia.toml`, with the bias on the schematic and the other analog cells extracted:
 
@@ -67,5 +67,11 @@ Whole-circuit runs through `signoff sim signoff/necia.toml`, with the bias on th
 | wakeup | ss_cold | extracted | 59.6 us; vmid settled −10.5, −1.1 and +8.2 mV from vdd/2 |
 | sleep | ff_hot | schematic | 3.97 nA |
 | sleep | ff_hot | extracted | 3.97 nA |
+| wakeup | tt | extracted | 43.4 us; vmid settled −8.2, −1.2 and +5.8 mV from vdd/2 |
+| wakeup | ff_hot | extracted | 30.0 us; vmid settled −6.0, −1.2 and +3.5 mV from vdd/2 |
+| conversion, +15 nA | tt | extracted | code 111 (−1 LSB, analog error −0.26 LSB), 0.993 uW of analog power |
+| conversion, −19 nA | ss_cold | extracted | code 3 (−0.2 LSB, analog error +0.24 LSB), 0.702 uW |
 
-The first drawn mid-rail gave 110 to 118 us and 3.24 nA in the same benches. The wake count of 160 clocks now covers the slowest wake-up by far more than 25 %. The sleep current rises by about 0.7 nA, the leakage of the two cut paths at ff_hot, and stays well within its 20 nA limit.
+The first drawn mid-rail gave 110 to 118 us and 3.24 nA in the same benches, and the first drawn circuit took 1.12 uW at tt and 0 nA. The macro's analog power at tt and +15 nA is now 0.99 uW, against the plan's 0.8 uW, so the bias and DAC references must carry the rest. The wake count of 160 clocks now covers the slowest wake-up by far more than 25 %. The sleep current rises by about 0.7 nA, the leakage of the two cut paths at ff_hot, and stays well within its 20 nA limit.
+
+Not run with the new mid-rail: the offset bench's mismatch samples, a conversion at ±19 nA after a fall-back to binary search, the recovery bench, the wake-up records and the crossings.
