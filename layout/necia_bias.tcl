@@ -78,6 +78,12 @@ proc pin {layer x y name} {
     port make
 }
 
+# inner net that the benches probe, named where netgen sees two equal stacks
+proc probe {layer x y name} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+
 # short-channel devices in series, gate contacts below, joined gates taken down to a via
 proc chain {names kind w l x y} {
     set k 0
@@ -170,7 +176,10 @@ for {set i 0} {$i < $nrows} {incr i} {
         set x $output_x($kind)
         rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] $nright [expr {$y + 0.15}]
         via $x $y
-        if {![info exists output_low($kind)]} {set output_low($kind) $y}
+        if {![info exists output_low($kind)]} {
+            set output_low($kind) $y
+            if {$kind eq "a"} {probe metal1 [expr {($top_x + $cascode1_x - 3.98) / 2.0}] $y nn2a_d}
+        }
     }
 }
 set ntop [expr {$ny0 + ($nrows - 1) * $npitch}]

@@ -46,4 +46,39 @@ The errors are against 0.4 of the current that enters iref. The headroom is leas
 | σ(ibp / I(iref)) | 0.80 % | 1.34 % | 1.47 % |
 | σ(ibn / ibp) | 0.80 % | 1.40 % | 1.53 % |
 
-The ibn ratio holds, because its five reference units average out. The PMOS side is worse, because P1 is one small unit. A larger PMOS unit was tried and lost the ratio row at ff 1.0 V 70 C to gate tunnelling (`bias-unit-tunnelling-at-low-current.md`). The lever left is a vbp branch of two units, which gives about 1.1 % for 20 nA more from vdda.
+The ibn ratio holds, because its five reference units average out. The PMOS side is worse, because P1 is one small unit. A larger PMOS unit was tried and lost the ratio row at ff 1.0 V 70 C to gate tunnelling (`bias-unit-tunnelling-at-low-current.md`). The lever left was a vbp branch of two units.
+
+A vbp branch of two NMOS units into a PMOS diode of two units, which makes ibp a copy of two units from two, was simulated and not kept (`signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2 --schematic`, at tt, ss_cold, ff_hot and the four crossings). It cut σ(ibn / ibp) to 1.14 % at tt and 1.25 % at ss_cold, and σ(ibp / I(iref)) to 1.07 % and 1.17 %, for 20 nA more from vdda. ibp then read up to +0.63 % at ff_hot and ff_hot_wcs, at 50 nA with ibp held at 0.2 V, against the ±0.6 % row, while every other corner stayed within -0.26 % and +0.15 %. The tunnelling of the gates on vbp, which had taken about 0.15 % from the one-unit diode, is shared by two units there, and no longer offsets the output conductance of the PMOS units at 10 nA each. The bias keeps the one-unit vbp branch.
+
+## Layout
+
+![necia_bias](../images/necia_bias.png)
+
+`layout/necia_bias.tcl` draws the cell at 101.6 um by 100.9 um (10,251 um², `necia_bias.area_um2`). Each unit is one row, so every mirror's reference and output units are interdigitated within one block of rows, with a dummy row at each end whose terminals are all on the rail.
+
+| block | rows, bottom to top | row |
+|---|---|---|
+| NMOS mirrors | dummy, N1, N2, N1, N3, N1, N4, N1, N2, N1, dummy | five segments, the top device and the two cascodes, source on the vss bar at the left, 7.4 um pitch |
+| PMOS mirrors | dummy, P2, P1, P2, P3, dummy | three segments and the top device, source on the vdda bar at the left, 10.4 um pitch |
+
+The NMOS block is 80 um wide and sits left of the PMOS block. Substrate and well tap rows lie between every pair of rows. Every row's stack gates meet on one Metal1 line and reach ngate or vbp through a Metal2 column over the middle segment, and the cascode gates reach iref through a column over the first cascode. The output drains leave at the cascode end on Metal2 columns, one for each branch, to a row of switches above each block. That row holds the output cuts and the ngate, iref and vcasn parks over the NMOS block, and the vbp and vcasp pull-ups and the ibp cut over the PMOS block. pd, pd_b, vbp, vcasp and vcasn run on Metal3 above them. The vcasn generator is one row of nine devices below the NMOS block, and the vcasp generator one row in its own well below that.
+
+| port | layer | place |
+|---|---|---|
+| `iref`, `ibn`, `ibp` | Metal2 | top edge |
+| `pd`, `pd_b` | Metal3 | left end of their lines, at the top |
+| `vcasn`, `vcasp` | Metal2 | columns at the right edge |
+| `vss` | Metal1 | bar at the left |
+| `vdda` | Metal1 | bar left of the PMOS block |
+
+Magic extracts 141 devices: the schematic's 117 and the 24 devices of the four dummy rows, which LVS drops. `signoff run signoff/necia_bias.toml --out build/bias-run -j 2` ends SIGNOFF PASS with no DRC violation in the kit's KLayout deck, 117 devices and 9 ports matched, and 507 fF of extracted wiring. The extracted cell gives, from `bias_ratio` (worst over 50, 100 and 200 nA and both output levels):
+
+| condition | ibn error | ibp error |
+|---|---|---|
+| tt | -0.06 % to -0.04 % | -0.01 % to +0.06 % |
+| ss_cold, wcs or bcs | -0.04 % to -0.03 % | -0.03 % to -0.01 % |
+| ff_hot, bcs or wcs | -0.16 % to +0.31 % | -0.06 % to +0.50 % |
+| ss 1.32 V 0 C | -0.02 % to -0.01 % | +0.09 % to +0.12 % |
+| ff 1.0 V 70 C | -0.23 % to +0.11 % | -0.26 % to +0.02 % |
+
+The first three lines come from the sign-off run and all five from `signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2`, which now takes the drawn bias. `bias_mismatch` gives the same figures as the schematic, since it measures replicas of the units. The supply and wake-up benches were not run on the extracted cell.
