@@ -48,7 +48,7 @@ The errors are against 0.4 of the current that enters iref. The headroom is leas
 
 The ibn ratio holds, because its five reference units average out. The PMOS side is worse, because P1 is one small unit. A larger PMOS unit was tried and lost the ratio row at ff 1.0 V 70 C to gate tunnelling (`bias-unit-tunnelling-at-low-current.md`). The lever left was a vbp branch of two units.
 
-A vbp branch of two NMOS units into a PMOS diode of two units, which makes ibp a copy of two units from two, was simulated and not kept (`signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2 --schematic`, at tt, ss_cold, ff_hot and the four crossings). It cut σ(ibn / ibp) to 1.14 % at tt and 1.25 % at ss_cold, and σ(ibp / I(iref)) to 1.07 % and 1.17 %, for 20 nA more from vdda. ibp then read up to +0.63 % at ff_hot and ff_hot_wcs, at 50 nA with ibp held at 0.2 V, against the ±0.6 % row, while every other corner stayed within -0.26 % and +0.15 %. The tunnelling of the gates on vbp, which had taken about 0.15 % from the one-unit diode, is shared by two units there, and no longer offsets the output conductance of the PMOS units at 10 nA each. The bias keeps the one-unit vbp branch.
+A vbp branch of two NMOS units into a PMOS diode of two units, which makes ibp a copy of two units from two, was simulated and not kept (`signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2 --schematic`, at tt, ss_cold, ff_hot and the four crossings). It cut σ(ibn / ibp) to 1.14 % at tt and 1.25 % at ss_cold, and σ(ibp / I(iref)) to 1.07 % and 1.17 %, for 20 nA more from vdda. ibp then read up to +0.63 % at ff_hot and ff_hot_wcs, at 50 nA with ibp held at 0.2 V, against the ±0.6 % row and +0.48 % with the one-unit branch. ibp stayed within -0.23 % and +0.15 % at the other corners, and ibn within -0.26 % and +0.29 % everywhere. The likely cause is that the gate tunnelling on vbp, which lowers the diode current, is shared by two diode units, so it no longer offsets the output conductance of the PMOS units at 10 nA each. The bias keeps the one-unit vbp branch.
 
 ## Layout
 
@@ -81,4 +81,4 @@ Magic extracts 141 devices: the schematic's 117 and the 24 devices of the four d
 | ss 1.32 V 0 C | -0.02 % to -0.01 % | +0.09 % to +0.12 % |
 | ff 1.0 V 70 C | -0.23 % to +0.11 % | -0.26 % to +0.02 % |
 
-The first three lines come from the sign-off run and all five from `signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2`, which now takes the drawn bias. `bias_mismatch` gives the same figures as the schematic, since it measures replicas of the units. The supply and wake-up benches were not run on the extracted cell.
+The figures are from `signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2`, which now takes the drawn bias, and the sign-off run judges the first three lines with the same extremes. `bias_mismatch` gives the same figures as the schematic, since it measures replicas of the units. The supply and wake-up benches were not run on the extracted cell.
