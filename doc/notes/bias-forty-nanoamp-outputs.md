@@ -81,4 +81,4 @@ Magic extracts 141 devices: the schematic's 117 and the 24 devices of the four d
 | ss 1.32 V 0 C | -0.02 % to -0.01 % | +0.09 % to +0.12 % |
 | ff 1.0 V 70 C | -0.23 % to +0.11 % | -0.26 % to +0.02 % |
 
-The figures are from `signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2`, which now takes the drawn bias, and the sign-off run judges the first three lines with the same extremes. `bias_mismatch` gives the same figures as the schematic, since it measures replicas of the units. The supply and wake-up benches were not run on the extracted cell.
+The figures are from `signoff sim signoff/offline/necia_offline.toml bias_ratio bias_mismatch -j 2`, which now takes the drawn bias, and the sign-off run judges the first three lines with the same extremes. `bias_mismatch` gives the same figures as the schematic, since it measures replicas of the units. With the drawn DAC as load, `signoff sim signoff/offline/necia_offline.toml bias_supply bias_wakeup --corner tt,ss_cold,ff_hot -j 2` gives 100.8 nA from vdda for the extracted bias at tt, 100.4 nA at ss_cold and 101.1 nA at ff_hot, 0.48 nA in power-down at ff_hot, and ibn and ibp within 1 % of their final values 23.6 to 32.5 us after release. The crossings of the supply and wake-up benches were not run on the extracted cell.
