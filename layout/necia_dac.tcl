@@ -40,11 +40,14 @@ proc pin {layer x y name} {
 set order {d r r o o r r d}
 set rows [llength $order]
 
-# pmos source mirror, each half unit two 2 x 10 um segments and a 0.25 x 1 um cascode
+# pmos source mirror, each half unit two 2 x 10 um segments and a 0.15 x 0.6 um cascode
 set ppitch 3.1
 set pseg 11.3
 set pcasc [expr {2 * $pseg}]
-set pright [expr {$pcasc + 2.76}]
+set pcasc_l 0.6
+set pdrain [expr {$pcasc + $pcasc_l + 0.77}]
+set pright [expr {$pdrain + 0.99}]
+set vcasp_x [expr {$pcasc + $pcasc_l / 2.0 + 0.68}]
 set ptop [expr {($rows - 1) * $ppitch + 2.74}]
 set prefs {}
 set pouts {}
@@ -53,7 +56,7 @@ for {set i 0} {$i < $rows} {incr i} {
     set kind [lindex $order $i]
     device mp${i}_1 pmos 2 10 0 $y
     device mp${i}_2 pmos 2 10 $pseg $y
-    device mp${i}_c pmos 0.25 1 $pcasc [expr {$y + 0.875}]
+    device mp${i}_c pmos 0.15 $pcasc_l $pcasc [expr {$y + 0.91}] botc 0
 
     # series joints and the mirror gate
     rect metal1 10.71 [expr {$y + 0.44}] [expr {$pseg + 0.59}] [expr {$y + 2.20}]
@@ -65,20 +68,20 @@ for {set i 0} {$i < $rows} {incr i} {
 
     if {$kind eq "d"} {
         # dummy with every terminal on vdda
-        rect metal1 0.33 [expr {$y + 1.29}] [expr {$pcasc + 2.03}] [expr {$y + 1.45}]
+        rect metal1 0.33 [expr {$y + 1.29}] [expr {$pdrain + 0.26}] [expr {$y + 1.45}]
         rect metal1 5.5 [expr {$y + 1.29}] 5.8 [expr {$y + 2.67}]
         rect metal1 [expr {$pseg + 5.5}] [expr {$y + 1.29}] [expr {$pseg + 5.8}] [expr {$y + 2.67}]
-        rect metal1 [expr {$pcasc + 1.0}] [expr {$y + 1.29}] [expr {$pcasc + 1.3}] [expr {$y + 1.795}]
+        rect metal1 [expr {$pcasc + 0.33}] [expr {$y + 1.29}] [expr {$pdrain + 0.26}] [expr {$y + 1.755}]
         continue
     }
     via [expr {$pseg + 5.65}] [expr {$y + 2.59}]
-    via [expr {$pcasc + 1.18}] [expr {$y + 1.715}]
+    via $vcasp_x [expr {$y + 1.715}]
     if {$kind eq "r"} {
-        rect metal1 [expr {$pcasc + 1.77}] [expr {$y + 1.29}] [expr {$pcasc + 2.65}] [expr {$y + 1.45}]
-        via [expr {$pcasc + 2.505}] [expr {$y + 1.37}]
+        rect metal1 $pdrain [expr {$y + 1.29}] [expr {$pdrain + 0.88}] [expr {$y + 1.45}]
+        via [expr {$pdrain + 0.735}] [expr {$y + 1.37}]
         lappend prefs $y
     } else {
-        rect metal1 [expr {$pcasc + 1.77}] [expr {$y + 1.29}] [expr {$pright + 0.91}] [expr {$y + 1.45}]
+        rect metal1 $pdrain [expr {$y + 1.29}] [expr {$pright + 0.91}] [expr {$y + 1.45}]
         lappend pouts $y
     }
 }
@@ -102,8 +105,7 @@ tap nsc nsd [expr {$pright + 0.2}] $gap_high [expr {$pright + 0.5}] [expr {$ptop
 set first [expr {$ppitch + 0.3}]
 set last [expr {($rows - 2) * $ppitch + 2.4}]
 set ibn_gate [expr {$pseg + 5.65}]
-set ibn_drain [expr {$pcasc + 2.505}]
-set vcasp_x [expr {$pcasc + 1.18}]
+set ibn_drain [expr {$pdrain + 0.735}]
 rect metal2 [expr {$ibn_gate - 0.15}] $first [expr {$ibn_gate + 0.15}] [expr {$ptop + 2.0}]
 rect metal2 [expr {$ibn_drain - 0.15}] $first [expr {$ibn_drain + 0.15}] [expr {$ptop + 2.0}]
 rect metal2 [expr {$ibn_gate - 0.15}] [expr {$ptop + 1.7}] [expr {$ibn_drain + 0.15}] [expr {$ptop + 2.0}]
@@ -166,24 +168,26 @@ set dpm_x [expr {($sx + $tx + 1.6) / 2.0}]
 via $dpm_x [expr {$dpm_y + 0.125}]
 rect metal2 [expr {$dpm_x - 0.15}] -3.0 [expr {$dpm_x + 0.15}] [expr {$dpm_y + 0.27}]
 
-# nmos sink mirror, each half unit eight 0.4 x 10 um segments and a 0.25 x 5 um cascode
+# nmos sink mirror, each half unit eight 0.4 x 10 um segments and a 0.15 x 3 um cascode
 set nx [expr {$tx + 2.6}]
 set npitch 1.4
 set nseg 10.98
+set ncasc_l 3
+set vcasn_x [expr {$nx + $ncasc_l / 2.0 + 0.37}]
 set ny [expr {$center - (($rows - 1) * $npitch + 1.14) / 2.0}]
-set nfirst [expr {$nx + 6.04}]
+set nfirst [expr {$nx + $ncasc_l + 1.04}]
 set nright [expr {$nfirst + 8 * $nseg - 0.3}]
 set nouts {}
 for {set i 0} {$i < $rows} {incr i} {
     set y [expr {$ny + $i * $npitch}]
     set kind [lindex $order $i]
-    device mnc$i nmos 0.25 5 $nx [expr {$y + 0.075}]
+    device mnc$i nmos 0.15 $ncasc_l $nx [expr {$y + 0.315}] botc 0
     for {set k 8} {$k >= 1} {incr k -1} {
         device mn${i}_$k nmos 0.4 10 [expr {$nfirst + (8 - $k) * $nseg}] $y
     }
 
     # series joints, bridged gates and the source to the vss bar
-    rect metal1 [expr {$nx + 5.46}] [expr {$y + 0.49}] [expr {$nfirst + 0.28}] [expr {$y + 0.65}]
+    rect metal1 [expr {$nx + $ncasc_l + 0.46}] [expr {$y + 0.49}] [expr {$nfirst + 0.28}] [expr {$y + 0.65}]
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {$nfirst + $k * $nseg}]
         rect metal1 [expr {$x + 10.40}] [expr {$y + 0.44}] [expr {$x + $nseg + 0.28}] [expr {$y + 0.70}]
@@ -193,9 +197,9 @@ for {set i 0} {$i < $rows} {incr i} {
 
     if {$kind eq "d"} {
         # dummy with every terminal on vss
-        rect metal1 [expr {$nx + 0.02}] [expr {$y + 0.49}] [expr {$nx + 5.72}] [expr {$y + 0.65}]
+        rect metal1 [expr {$nx + 0.02}] [expr {$y + 0.49}] [expr {$nx + $ncasc_l + 0.72}] [expr {$y + 0.65}]
         rect metal1 [expr {$nfirst + 0.02}] [expr {$y + 0.44}] $nright [expr {$y + 0.70}]
-        rect metal1 [expr {$nx + 2.72}] [expr {$y + 0.49}] [expr {$nx + 3.02}] [expr {$y + 0.995}]
+        rect metal1 [expr {$nx + 0.02}] [expr {$y + 0.49}] [expr {$nx + $ncasc_l + 0.72}] [expr {$y + 0.955}]
         for {set k 0} {$k < 8} {incr k} {
             set x [expr {$nfirst + $k * $nseg}]
             rect metal1 [expr {$x + 5.2}] [expr {$y + 0.44}] [expr {$x + 5.5}] [expr {$y + 1.07}]
@@ -203,7 +207,7 @@ for {set i 0} {$i < $rows} {incr i} {
         continue
     }
     via [expr {$nfirst + 4 * $nseg + 5.34}] [expr {$y + 0.99}]
-    via [expr {$nx + 2.87}] [expr {$y + 0.915}]
+    via $vcasn_x [expr {$y + 0.915}]
     if {$kind eq "r"} {
         rect metal1 [expr {$nx - 0.65}] [expr {$y + 0.49}] [expr {$nx + 0.28}] [expr {$y + 0.65}]
         via [expr {$nx - 0.505}] [expr {$y + 0.57}]
@@ -225,7 +229,6 @@ set nfirst_y [expr {$ny + $npitch + 0.4}]
 set nlast_y [expr {$ny + ($rows - 2) * $npitch + 1.14}]
 set ibp_gate [expr {$nfirst + 4 * $nseg + 5.34}]
 set ibp_drain [expr {$nx - 0.505}]
-set vcasn_x [expr {$nx + 2.87}]
 rect metal2 [expr {$ibp_gate - 0.15}] [expr {$ny - 3.0}] [expr {$ibp_gate + 0.15}] [expr {$ntop + 2.0}]
 rect metal2 [expr {$ibp_drain - 0.15}] $nfirst_y [expr {$ibp_drain + 0.15}] [expr {$ntop + 2.0}]
 rect metal2 [expr {$ibp_drain - 0.15}] [expr {$ntop + 1.7}] [expr {$ibp_gate + 0.15}] [expr {$ntop + 2.0}]

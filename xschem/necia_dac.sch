@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 2960 -30 0 0 {name=l29 sig_type=std_logic lab=nr1_m}
 C {devices/lab_pin.sym} 2960 30 0 0 {name=l30 sig_type=std_logic lab=nr1_7}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l31 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 2960 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 0 0 0 {name=MNRC1 l=5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 0 0 0 {name=MNRC1 l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 3380 -30 0 0 {name=l33 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 3380 30 0 0 {name=l34 sig_type=std_logic lab=nr1_m}
 C {devices/lab_pin.sym} 3340 0 0 0 {name=l35 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {short: its higher threshold keeps the reference cascode saturated} 3400 34 0 0 0.2 0.2 {}
+T {short and of minimum width: its higher threshold keeps the reference cascode saturated, its narrow drain keeps the switched drain small} 3400 34 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNR2_1 l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l37 sig_type=std_logic lab=nr2_1}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 2960 130 0 0 {name=l65 sig_type=std_logic lab=nr2_m}
 C {devices/lab_pin.sym} 2960 190 0 0 {name=l66 sig_type=std_logic lab=nr2_7}
 C {devices/lab_pin.sym} 2920 160 0 0 {name=l67 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 2960 160 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 160 0 0 {name=MNRC2 l=5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 160 0 0 {name=MNRC2 l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 3380 130 0 0 {name=l69 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 3380 190 0 0 {name=l70 sig_type=std_logic lab=nr2_m}
 C {devices/lab_pin.sym} 3340 160 0 0 {name=l71 sig_type=std_logic lab=vcasn}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 2960 290 0 0 {name=l101 sig_type=std_logic lab=nr3_m}
 C {devices/lab_pin.sym} 2960 350 0 0 {name=l102 sig_type=std_logic lab=nr3_7}
 C {devices/lab_pin.sym} 2920 320 0 0 {name=l103 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 2960 320 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 320 0 0 {name=MNRC3 l=5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 320 0 0 {name=MNRC3 l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 3380 290 0 0 {name=l105 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 3380 350 0 0 {name=l106 sig_type=std_logic lab=nr3_m}
 C {devices/lab_pin.sym} 3340 320 0 0 {name=l107 sig_type=std_logic lab=vcasn}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 2960 450 0 0 {name=l137 sig_type=std_logic lab=nr4_m}
 C {devices/lab_pin.sym} 2960 510 0 0 {name=l138 sig_type=std_logic lab=nr4_7}
 C {devices/lab_pin.sym} 2920 480 0 0 {name=l139 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 2960 480 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 480 0 0 {name=MNRC4 l=5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 480 0 0 {name=MNRC4 l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 3380 450 0 0 {name=l141 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 3380 510 0 0 {name=l142 sig_type=std_logic lab=nr4_m}
 C {devices/lab_pin.sym} 3340 480 0 0 {name=l143 sig_type=std_logic lab=vcasn}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 2960 610 0 0 {name=l389 sig_type=std_logic lab=no1_m}
 C {devices/lab_pin.sym} 2960 670 0 0 {name=l390 sig_type=std_logic lab=no1_7}
 C {devices/lab_pin.sym} 2920 640 0 0 {name=l391 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 2960 640 0 0 {name=l392 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 640 0 0 {name=MNOC1 l=5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 640 0 0 {name=MNOC1 l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 3380 610 0 0 {name=l393 sig_type=std_logic lab=nsw}
 C {devices/lab_pin.sym} 3380 670 0 0 {name=l394 sig_type=std_logic lab=no1_m}
 C {devices/lab_pin.sym} 3340 640 0 0 {name=l395 sig_type=std_logic lab=vcasn}
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 2960 770 0 0 {name=l425 sig_type=std_logic lab=no2_m}
 C {devices/lab_pin.sym} 2960 830 0 0 {name=l426 sig_type=std_logic lab=no2_7}
 C {devices/lab_pin.sym} 2920 800 0 0 {name=l427 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 2960 800 0 0 {name=l428 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 800 0 0 {name=MNOC2 l=5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 800 0 0 {name=MNOC2 l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 3380 770 0 0 {name=l429 sig_type=std_logic lab=nsw}
 C {devices/lab_pin.sym} 3380 830 0 0 {name=l430 sig_type=std_logic lab=no2_m}
 C {devices/lab_pin.sym} 3340 800 0 0 {name=l431 sig_type=std_logic lab=vcasn}
@@ -315,12 +315,12 @@ C {devices/lab_pin.sym} 440 1090 0 0 {name=l445 sig_type=std_logic lab=pr1_1}
 C {devices/lab_pin.sym} 440 1150 0 0 {name=l446 sig_type=std_logic lab=pr1_m}
 C {devices/lab_pin.sym} 400 1120 0 0 {name=l447 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 440 1120 0 0 {name=l448 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1120 0 0 {name=MPRC1 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1120 0 0 {name=MPRC1 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 860 1090 0 0 {name=l449 sig_type=std_logic lab=pr1_m}
 C {devices/lab_pin.sym} 860 1150 0 0 {name=l450 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 820 1120 0 0 {name=l451 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 860 1120 0 0 {name=l452 sig_type=std_logic lab=vdda}
-T {narrow, keeps the switched drain small} 880 1154 0 0 0.2 0.2 {}
+T {minimum width, keeps the switched drain small} 880 1154 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MPR2_1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 20 1250 0 0 {name=l453 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l454 sig_type=std_logic lab=pr2_1}
@@ -331,7 +331,7 @@ C {devices/lab_pin.sym} 440 1250 0 0 {name=l457 sig_type=std_logic lab=pr2_1}
 C {devices/lab_pin.sym} 440 1310 0 0 {name=l458 sig_type=std_logic lab=pr2_m}
 C {devices/lab_pin.sym} 400 1280 0 0 {name=l459 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 440 1280 0 0 {name=l460 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1280 0 0 {name=MPRC2 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1280 0 0 {name=MPRC2 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 860 1250 0 0 {name=l461 sig_type=std_logic lab=pr2_m}
 C {devices/lab_pin.sym} 860 1310 0 0 {name=l462 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l463 sig_type=std_logic lab=vcasp}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 440 1410 0 0 {name=l469 sig_type=std_logic lab=pr3_1}
 C {devices/lab_pin.sym} 440 1470 0 0 {name=l470 sig_type=std_logic lab=pr3_m}
 C {devices/lab_pin.sym} 400 1440 0 0 {name=l471 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 440 1440 0 0 {name=l472 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1440 0 0 {name=MPRC3 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1440 0 0 {name=MPRC3 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 860 1410 0 0 {name=l473 sig_type=std_logic lab=pr3_m}
 C {devices/lab_pin.sym} 860 1470 0 0 {name=l474 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 820 1440 0 0 {name=l475 sig_type=std_logic lab=vcasp}
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 440 1570 0 0 {name=l481 sig_type=std_logic lab=pr4_1}
 C {devices/lab_pin.sym} 440 1630 0 0 {name=l482 sig_type=std_logic lab=pr4_m}
 C {devices/lab_pin.sym} 400 1600 0 0 {name=l483 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 440 1600 0 0 {name=l484 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1600 0 0 {name=MPRC4 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1600 0 0 {name=MPRC4 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 860 1570 0 0 {name=l485 sig_type=std_logic lab=pr4_m}
 C {devices/lab_pin.sym} 860 1630 0 0 {name=l486 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l487 sig_type=std_logic lab=vcasp}
@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 440 1730 0 0 {name=l565 sig_type=std_logic lab=po1_1}
 C {devices/lab_pin.sym} 440 1790 0 0 {name=l566 sig_type=std_logic lab=po1_m}
 C {devices/lab_pin.sym} 400 1760 0 0 {name=l567 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 440 1760 0 0 {name=l568 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1760 0 0 {name=MPOC1 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1760 0 0 {name=MPOC1 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 860 1730 0 0 {name=l569 sig_type=std_logic lab=po1_m}
 C {devices/lab_pin.sym} 860 1790 0 0 {name=l570 sig_type=std_logic lab=psw}
 C {devices/lab_pin.sym} 820 1760 0 0 {name=l571 sig_type=std_logic lab=vcasp}
@@ -392,7 +392,7 @@ C {devices/lab_pin.sym} 440 1890 0 0 {name=l577 sig_type=std_logic lab=po2_1}
 C {devices/lab_pin.sym} 440 1950 0 0 {name=l578 sig_type=std_logic lab=po2_m}
 C {devices/lab_pin.sym} 400 1920 0 0 {name=l579 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 440 1920 0 0 {name=l580 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1920 0 0 {name=MPOC2 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1920 0 0 {name=MPOC2 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 860 1890 0 0 {name=l581 sig_type=std_logic lab=po2_m}
 C {devices/lab_pin.sym} 860 1950 0 0 {name=l582 sig_type=std_logic lab=psw}
 C {devices/lab_pin.sym} 820 1920 0 0 {name=l583 sig_type=std_logic lab=vcasp}
