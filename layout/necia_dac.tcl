@@ -107,8 +107,18 @@ set last [expr {($rows - 2) * $ppitch + 2.4}]
 set ibn_gate [expr {$pseg + 5.65}]
 set ibn_drain [expr {$pdrain + 0.735}]
 rect metal2 [expr {$ibn_gate - 0.15}] $first [expr {$ibn_gate + 0.15}] [expr {$ptop + 2.0}]
-rect metal2 [expr {$ibn_drain - 0.15}] $first [expr {$ibn_drain + 0.15}] [expr {$ptop + 2.0}]
 rect metal2 [expr {$ibn_gate - 0.15}] [expr {$ptop + 1.7}] [expr {$ibn_drain + 0.15}] [expr {$ptop + 2.0}]
+
+# The drain bar stops short of the output rows, and its lower half joins the gate bar on metal3
+# below them, because psw couples into ibn where the bar crosses it and that charge returns
+# through the mirror.
+set plow_top [expr {[lindex $pouts 0] - $ppitch + 1.52}]
+set phigh_bottom [expr {[lindex $pouts 1] + $ppitch + 1.22}]
+rect metal2 [expr {$ibn_drain - 0.15}] $first [expr {$ibn_drain + 0.15}] $plow_top
+rect metal2 [expr {$ibn_drain - 0.15}] $phigh_bottom [expr {$ibn_drain + 0.15}] [expr {$ptop + 2.0}]
+via2 $ibn_drain [expr {$first + 0.15}]
+via2 $ibn_gate [expr {$first + 0.15}]
+rect metal3 [expr {$ibn_gate - 0.15}] $first [expr {$ibn_drain + 0.15}] [expr {$first + 0.3}]
 rect metal2 [expr {$vcasp_x - 0.15}] -3.0 [expr {$vcasp_x + 0.15}] $last
 
 # power-down pull-up of ibn
@@ -230,7 +240,13 @@ set nlast_y [expr {$ny + ($rows - 2) * $npitch + 1.14}]
 set ibp_gate [expr {$nfirst + 4 * $nseg + 5.34}]
 set ibp_drain [expr {$nx - 0.505}]
 rect metal2 [expr {$ibp_gate - 0.15}] [expr {$ny - 3.0}] [expr {$ibp_gate + 0.15}] [expr {$ntop + 2.0}]
-rect metal2 [expr {$ibp_drain - 0.15}] $nfirst_y [expr {$ibp_drain + 0.15}] [expr {$ntop + 2.0}]
+set nlow_top [expr {[lindex $nouts 0] - $npitch + 0.72}]
+set nhigh_bottom [expr {[lindex $nouts 1] + $npitch + 0.42}]
+rect metal2 [expr {$ibp_drain - 0.15}] $nfirst_y [expr {$ibp_drain + 0.15}] $nlow_top
+rect metal2 [expr {$ibp_drain - 0.15}] $nhigh_bottom [expr {$ibp_drain + 0.15}] [expr {$ntop + 2.0}]
+via2 $ibp_drain [expr {$nfirst_y + 0.15}]
+via2 $ibp_gate [expr {$nfirst_y + 0.15}]
+rect metal3 [expr {$ibp_drain - 0.15}] $nfirst_y [expr {$ibp_gate + 0.15}] [expr {$nfirst_y + 0.3}]
 rect metal2 [expr {$ibp_drain - 0.15}] [expr {$ntop + 1.7}] [expr {$ibp_gate + 0.15}] [expr {$ntop + 2.0}]
 rect metal2 [expr {$vcasn_x - 0.15}] [expr {$ny - 3.0}] [expr {$vcasn_x + 0.15}] $nlast_y
 

@@ -58,8 +58,22 @@ The metal3 bars remove only 0.06 fF. The slow gate edges take the switched drain
 | ss_cold | −0.071 | +0.016 | −0.028 | 0.58 |
 | ff_hot | −0.098 | +0.117 | +0.010 | 1.43 |
 
-The mean at zero offset is within 0.03 fC at every corner, so the rows now miss by the switched drain alone, 1.50 fF at tt against 1.3 fF. The tt netlist was split by hand to see where it lies: without the wire capacitances on `psw` and `nsw` the bench reads 0.81 fF, and without the junction areas of the devices on them 1.20 fF. The drawn wire therefore carries 0.69 fF, the six drain junctions 0.30 fF, and the gates and channels of the switches and cascodes the remaining 0.51 fF. The largest wire terms are `psw` to vdda (0.41 fF, the cascode stubs and the run over the n-well) and `nsw` to vss (0.28 fF). Each switched net already runs the shortest tree that joins two output rows 3.1 um apart to its two switches, so a layout trim alone cannot remove the 0.25 fF needed. No layout attempt was made on this deck. The next step is a change of the switches, either beside each output cascode so that the row-to-row run carries the unswitched cascode sources, or behind the cascodes, where the switched node moves only by the cascode's own gate drive.
+The mean at zero offset is within 0.03 fC at every corner, so the rows now miss by the switched drain alone, 1.50 fF at tt against 1.3 fF. The tt netlist was split by hand to see where it lies: without the wire capacitances on `psw` and `nsw` the bench reads 0.81 fF, and without the junction areas of the devices on them 1.20 fF. The drawn wire therefore carries 0.69 fF, the six drain junctions 0.30 fF, and the gates and channels of the switches and cascodes the remaining 0.51 fF. The largest wire terms are `psw` to vdda (0.41 fF, the cascode stubs and the run over the n-well) and `nsw` to vss (0.28 fF). Each switched net already runs the shortest tree that joins two output rows 3.1 um apart to its two switches, so a layout trim alone cannot remove the 0.25 fF needed. The attempts that follow were measured on this deck.
+
+### Attempts on the one deck
+
+The figures below are the charge with the node 75 mV above dump, below dump, and the switched drain, each from `signoff run signoff/necia_dac.toml` on the extracted DAC, with the bias of 40 nA outputs as a schematic in place of the stand-in. On the layout above that bias reads −0.109 fC, +0.118 fC and 1.52 fF at tt. Each attempt passed DRC and LVS, and the current rows held.
+
+| attempt | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| layout above | −0.109 fC, +0.118 fC, 1.52 fF | −0.072, +0.017, 0.59 | −0.100, +0.117, 1.44 |
+| 1: every cascode 0.15 um wide at the same aspect ratio, PMOS 0.15 by 0.6 um and NMOS 0.15 by 3 um | −0.098, +0.108, 1.38 | −0.067, +0.013, 0.54 | −0.089, +0.105, 1.30 |
+| 2: as 1, the `ibn` and `ibp` drain bars stop short of the output rows, and their lower halves join the gate bars on metal3 below them | −0.098, +0.095, 1.29 | −0.070, +0.007, 0.51 | −0.090, +0.091, 1.20 |
+
+Hand edits of the extracted tt netlist, run on the same deck but not drawn, showed where the levers were before either attempt. The cascodes' drains, not the switches, carried most of the gate and channel part: narrowing them takes 0.14 fF off at unchanged currents. One output cascode for both halves at twice the current density takes 0.18 fF off, but its source then sits lower and the mirror's drain moves, so the source current fell 0.5 % and the sink 0.9 %, and at equal density it gains nothing. Removing the couplings from `psw` to `ibn` and from `nsw` to `ibp` (0.227 fF together) took 0.138 fF off, about a fifth more than the same capacitance to a rail would, which fits the charge that a switched edge puts on a mirror gate returning through the mirror's current. Where the drain bars crossed the output stubs they coupled 0.096 fF into `psw` and 0.131 fF into `nsw`, and after attempt 2 they couple 0.022 fF and 0.053 fF.
+
+The narrow cascodes keep the mirrors' drain levels, because their aspect ratios are unchanged: with the node 0.26 V below vmid the sink moves by −0.15 % at ss_cold (`signoff sim signoff/necia_dac.toml dac_current --corner ss_cold`, `down_low_pct`). At ss_cold `benches/blocks/dac_ddpm.sp` gives 0.16, −0.07 and −0.19 LSB at codes 16, 64 and 112 (`signoff sim signoff/necia_dac.toml dac_ddpm --corner ss_cold`), with both currents 0.38 % above 20 nA from the bias. That deck was not run on the earlier layout with this bias, so no comparison is made. The drawn DAC is the layout of attempt 2, 4016 um².
 
 ## Status
 
-The rows `charge_node_above` (−0.107 fC at tt), `charge_node_below` (+0.118 fC at tt and +0.117 fC at ff_hot) and `switched_drain` (1.50 fF at tt, 1.43 fF at ff_hot) stand unmet in `signoff/pending`, judged on the one deck. The model carries the charge that the same deck measures for each edge at each corner.
+The rows `charge_node_above`, `charge_node_below` and `switched_drain` are met at every corner on the one deck with the layout of attempt 2. The margins are small at tt, 0.002 fC above dump and 0.013 fF on the switched drain, so a change near `psw`, `nsw`, `ibn` or `ibp` needs this deck rerun. The model carries the charge that the same deck measures for each edge at each corner.
