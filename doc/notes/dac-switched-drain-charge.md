@@ -69,8 +69,9 @@ The figures below are the charge with the node 75 mV above dump, below dump, and
 | layout above | −0.109 fC, +0.118 fC, 1.52 fF | −0.072, +0.017, 0.59 | −0.100, +0.117, 1.44 |
 | 1: every cascode 0.15 um wide at the same aspect ratio, PMOS 0.15 by 0.6 um and NMOS 0.15 by 3 um | −0.098, +0.108, 1.38 | −0.067, +0.013, 0.54 | −0.089, +0.105, 1.30 |
 | 2: as 1, the `ibn` and `ibp` drain bars stop short of the output rows, and their lower halves join the gate bars on metal3 below them | −0.098, +0.095, 1.29 | −0.070, +0.007, 0.51 | −0.090, +0.091, 1.20 |
+| 3: as 2, the `psw` run between its two switches on metal2 | −0.087, +0.109, 1.30 | −0.060, +0.017, 0.51 | −0.081, +0.104, 1.24 |
 
-Hand edits of the extracted tt netlist, run on the same deck but not drawn, showed where the levers were before either attempt. The cascodes' drains, not the switches, carried most of the gate and channel part: narrowing them takes 0.14 fF off at unchanged currents. One output cascode for both halves at twice the current density takes 0.18 fF off, but its source then sits lower and the mirror's drain moves, so the source current fell 0.5 % and the sink 0.9 %, and at equal density it gains nothing. Removing the couplings from `psw` to `ibn` and from `nsw` to `ibp` (0.227 fF together) took 0.138 fF off, about a fifth more than the same capacitance to a rail would, which fits the charge that a switched edge puts on a mirror gate returning through the mirror's current. Where the drain bars crossed the output stubs they coupled 0.096 fF into `psw` and 0.131 fF into `nsw`, and after attempt 2 they couple 0.022 fF and 0.053 fF.
+Hand edits of the extracted tt netlist, run on the same deck but not drawn, showed where the levers were before either attempt. The cascodes' drains, not the switches, carried most of the gate and channel part: narrowing them takes 0.14 fF off at unchanged currents. One output cascode for both halves at twice the current density takes 0.18 fF off, but its source then sits lower and the mirror's drain moves, so the source current fell 0.5 % and the sink 0.9 %, and at equal density it gains nothing. Removing the couplings from `psw` to `ibn` and from `nsw` to `ibp` (0.227 fF together) took 0.138 fF off, about a fifth more than the same capacitance to a rail would, which fits the charge that a switched edge puts on a mirror gate returning through the mirror's current. Where the drain bars crossed the output stubs they coupled 0.096 fF into `psw` and 0.131 fF into `nsw`, and after attempt 2 they couple 0.022 fF and 0.053 fF. Attempt 3 lowered the run's capacitance to vdda by 0.02 fF and to dpm by 0.03 fF, but its metal2 and via pads added 0.06 fF to vcasp and 0.02 fF to vss, so the whole of `psw` rose from 0.75 fF to 0.78 fF of wire. The smaller coupling to dpm also moved the mean at zero offset by +0.013 fC at tt, and the rows below dump and the switched drain missed at tt again. It was not kept.
 
 The narrow cascodes keep the mirrors' drain levels, because their aspect ratios are unchanged: with the node 0.26 V below vmid the sink moves by −0.15 % at ss_cold (`signoff sim signoff/necia_dac.toml dac_current --corner ss_cold`, `down_low_pct`). At ss_cold `benches/blocks/dac_ddpm.sp` gives 0.16, −0.07 and −0.19 LSB at codes 16, 64 and 112 (`signoff sim signoff/necia_dac.toml dac_ddpm --corner ss_cold`), with both currents 0.38 % above 20 nA from the bias. That deck was not run on the earlier layout with this bias, so no comparison is made. The drawn DAC is the layout of attempt 2, 4016 um².
 
