@@ -61,6 +61,26 @@ take 5 to 8 CPU-seconds each, and in the last run of both corners 1 of 200 neede
 Whole CI
 --------
 
+With all five analog blocks extracted, the 40 nA bias, the two-unit DAC references and the mid-rail's two
+dividers, ``.ci/run`` on a clean clone with an empty HOME, on 8 cores otherwise idle, took 82.8 minutes of wall
+time and 448.6 CPU-minutes (446.7 user and 1.9 system, from the shell's ``times`` after the run), ending
+``180 passed, 0 failed``. ``tests/check.tcl`` ran the tests first and then the six configurations side by side,
+``signoff/necia.toml`` on 6 cores and each drawn cell's on one. The drawn cells' configurations ended within the
+first few minutes, and ``signoff/necia.toml`` took the rest: its spec group 4,289 s, its faults 567 s. The whole
+CI is therefore over the plan's 60 minutes and 200 CPU-minutes, although it stays inside CI's own 120 minutes on
+this machine.
+
+The run folders show where the time went. A conversion deck with its characterisation took 13.8 minutes of wall
+time at tt and 14.8 minutes at ff_hot with six runs side by side, and the agreement bench at tt, three of them in
+a row, 38.5 minutes against its ``minutes`` of 45. Earlier on this machine the same deck on the first bias and
+mid-rail took about 12 minutes of wall time with two other runs beside it, against the 258 CPU-seconds recorded
+below for an idle machine, which suggests that most of the rise is the machine's speed on the day rather than the new blocks. The
+cause was not analysed further. The levers are the agreement bench, which repeats three conversion decks that the
+conversion bench already runs at the same corner, and the order in which the configuration lists its benches, since
+the agreement runs started only after the 200 offset samples.
+
+The runs below were made before these changes.
+
 ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 25.4 minutes of wall time and 121.8 CPU-minutes
 (``/usr/bin/time -v``), ending ``169 passed, 0 failed``, with the model, agreement and flow benches and three
 planted faults in ``signoff/necia.toml``. Its spec group took 1,316 s of wall time, most of it the three agreement

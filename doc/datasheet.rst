@@ -143,18 +143,19 @@ result.
 ``sleep`` high or ``rst_n`` low powers the analog blocks down at once, without a clock, and abandons a conversion.
 On release, power-down ends on the second rising edge of ``clk`` and ``iref_en`` rises with it. The clamp then
 stays closed for ``WAKE_CLOCKS`` (160) clocks, after which ``ready`` rises and the first trial starts. The first
-``valid`` follows 953 clocks after ``ready``. The analog wake-up takes at most 117.6 us at any corner or crossing,
-so the count covers it by 36 %.
+``valid`` follows 953 clocks after ``ready``. The analog wake-up takes at most 58.8 us at the three corners (CI) and
+the crossings (``make crossings``, ``doc/runs.rst``), so the count covers it well beyond the 25 % required.
 
 Results
 -------
 
-Every figure names its source. "Extracted core" means the DAC, the integrator and the comparator extracted from
-their layouts (capacitance only), the bias and the mid-rail divider as schematics, and the logic co-simulated
-where the bench holds it. "Model" means the real-number model ``model/necia_model.sv`` running the unchanged
-``necia_ctrl``, on block parameters characterised from the extracted core at the same corner in the same run.
-The rows come from one ``.ci/run`` on a clean clone (``signoff run`` on each configuration, ending ``169 passed,
-0 failed``), and the other lines from the runs named beside them.
+Every figure names its source. "Extracted core" means all five analog blocks (bias, DAC, integrator, mid-rail
+divider and comparator) extracted from their layouts (capacitance only), with the kit's standard cells that buffer
+the logic simulated from their SPICE netlists and the logic co-simulated where the bench holds it. "Model" means
+the real-number model ``model/necia_model.sv`` running the unchanged ``necia_ctrl``, on block parameters
+characterised from the extracted core at the same corner in the same run. The rows come from one ``.ci/run`` on a
+clean clone (``signoff run`` on each configuration, ending ``180 passed, 0 failed``), and the other lines from the
+runs named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -167,71 +168,69 @@ The rows come from one ``.ci/run`` on a clean clone (``signoff run`` on each con
      - source and run
    * - code at −15, 0, +15 nA
      - ±1 LSB
-     - 16, 64, 111 (analog error +0.33, +0.02, −0.29 LSB)
+     - 16, 64, 111 (analog error +0.34, +0.01, −0.33 LSB)
      - tt
      - extracted core, CI
    * - code at −15, 0, +15 nA
      - ±3 LSB
-     - ss_cold 16, 64, 111; ff_hot 16, 63, 111 (analog error −0.51 to +0.41 LSB)
+     - ss_cold 16, 64, 111; ff_hot 16, 63, 111 (analog error −0.47 to +0.39 LSB)
      - every corner
      - extracted core, CI
-   * - codes between the test currents
-     - ideal code
-     - six inputs, each the ideal code (analog error −0.34 to +0.43 LSB)
-     - tt
-     - extracted core, ``make dc-inputs``
    * - input-referred offset, mean ± 3 sigma of 100 samples
      - ±0.9375 nA
-     - −0.566 to +0.620 nA (ss_cold), −0.508 to +0.535 nA (ff_hot)
+     - −0.657 to +0.701 nA (ss_cold), −0.539 to +0.570 nA (ff_hot)
      - ss_cold, ff_hot
      - extracted core, CI
    * - wake-up, worst of −20, 0, +20 nA
      - 200 us
-     - 110.4 us (ss_cold), 117.6 us at ss 1.32 V 0 C
-     - every corner and crossing
-     - extracted core, CI and ``make crossings``
+     - 42.8 us (tt), 58.8 us (ss_cold), 31.0 us (ff_hot)
+     - every corner
+     - extracted core, CI
    * - power-down analog supply current, reference included
      - 20 nA
-     - 3.24 nA
-     - ff_hot
+     - 4.13 nA (ff_hot), 1.32 nA (tt), 1.01 nA (ss_cold)
+     - every corner
      - extracted core, CI
    * - analog power with the reference current
-     - 2.5 uW
-     - 1.09 to 1.11 uW
+     - 2.5 uW (plan 0.8 uW)
+     - 0.754 to 0.771 uW
      - tt
+     - extracted core, CI
+   * - vmid from vdd/2 between clamps at −19 and +19 nA
+     - ±25 mV (plan)
+     - −22.3 and +20.6 mV (ss_cold), −17.1 and +15.4 mV (tt)
+     - every corner
      - extracted core, CI
    * - SNDR, 29.75 Hz sine at 90 % of full scale
      - 38 dB (stretch 41 dB)
-     - 41.37 dB, no conversion lost (40.73 dB at tt, 40.98 dB at ff_hot)
+     - 41.09 dB, no conversion lost (40.77 dB at tt, 40.75 dB at ff_hot)
      - ss_cold
      - model, CI
-   * - maximum DNL
-     - 0.5 LSB (stretch)
-     - 0.13 LSB (0.129 to 0.134 over the corners)
+   * - maximum DNL, continuous and single shot
+     - 0.5 LSB
+     - 0.129 to 0.176 LSB; single shot 0.131 to 0.191 LSB
      - every corner
      - model, CI
-   * - model against transistors at −15, 0, +15 nA
-     - 1 LSB
-     - 0 at tt and ss_cold, 1 at ff_hot (0 nA: 63 on transistors with −0.04 LSB of analog error, 64 in the
-       model)
+   * - model against transistors at −15, 0, +15 nA, code and analog error
+     - 1 LSB; ±0.25 LSB
+     - 0 at tt, 1 at ss_cold and ff_hot (0 nA on its edge); analog error −0.129 to +0.090 LSB
      - every corner
      - model and extracted core, CI
    * - ``iref`` below ``vdda``
      - 0.35 V
-     - 0.41 V or more
-     - every corner and crossing
-     - schematic bias, CI and ``make crossings``
+     - 0.449 V or more
+     - every corner
+     - extracted bias, CI
    * - DAC currents against I(iref)/5, up against down
      - ±0.6 %, ±0.25 %
-     - −0.28 to +0.12 %, at most 0.20 %
-     - every corner and crossing
-     - schematic bias and extracted DAC, CI
-   * - charge per DAC transition at ±75 mV
-     - ±0.1 fC
-     - not met: −0.205 fC with the node above dump, +0.016 fC below, switched drain 1.47 fF against
-       1.3 fF (tt); −0.152 and −0.195 fC above at ss_cold and ff_hot
+     - −0.23 to −0.04 %, at most 0.16 %
      - every corner
-     - extracted DAC, CI
+     - extracted bias and DAC, CI
+   * - charge per DAC transition at ±75 mV, switched drain
+     - ±0.1 fC, 1.3 fF
+     - −0.098 and +0.095 fC, 1.29 fF (tt); −0.090 and +0.091 fC, 1.20 fF (ff_hot)
+     - every corner
+     - extracted DAC, CI (``signoff/necia_dac.toml``)
    * - logic bench, failed checks; reset test, unknown outputs
      - 0, 0
      - 0, 0
@@ -253,44 +252,48 @@ Margins
      - worst result
      - margin
    * - code error ±1 LSB at tt
-     - analog error +0.33 LSB
-     - 0.67 LSB
+     - analog error +0.34 LSB
+     - 0.66 LSB
    * - code error ±3 LSB at every corner
-     - analog error −0.51 LSB
-     - 2.49 LSB
+     - analog error −0.47 LSB
+     - 2.53 LSB
    * - offset ±0.9375 nA
-     - +0.620 nA (ss_cold)
-     - 0.32 nA
+     - +0.701 nA (ss_cold)
+     - 0.24 nA
    * - wake-up 200 us
-     - 117.6 us
-     - 82 us
+     - 58.8 us
+     - 141 us
    * - sleep current 20 nA
-     - 3.24 nA
-     - 16.8 nA
-   * - power 2.5 uW
-     - 1.11 uW
-     - 1.39 uW
+     - 4.13 nA
+     - 15.9 nA
+   * - power 2.5 uW (plan 0.8 uW)
+     - 0.771 uW
+     - 1.73 uW (0.029 uW)
    * - SNDR 38 dB
-     - 41.37 dB
-     - 3.4 dB
+     - 41.09 dB
+     - 3.1 dB
    * - model against transistors 1 LSB
-     - 1 LSB at ff_hot, 0 nA
-     - none
+     - 1 LSB at ss_cold and ff_hot, 0 nA
+     - none, the analog error differing by 0.129 LSB at most
+   * - vmid offset 25 mV (plan)
+     - −22.3 mV at ss_cold
+     - 2.7 mV
+   * - charge per DAC transition ±0.1 fC (plan)
+     - −0.098 fC at tt
+     - 0.002 fC
    * - setup and hold slack 0 ns
      - 18.664 ns, 0.116 ns
      - as given
-   * - charge per DAC transition ±0.1 fC (budget)
-     - −0.205 fC at tt
-     - missed by 0.105 fC
 
 Power
 -----
 
-At tt the analog supply draws 1.09 to 1.11 uW during conversion, the reference current included (conversion bench, CI).
-The split below comes from the bias supply bench (``signoff sim signoff/offline/necia_offline.toml bias_supply
---corner tt``, schematic bias, extracted DAC) and, for the divider, from its Thevenin resistance characterised at
-tt by the model bench (1.2 V across four times 660 kohm). The comparator and its SR latch draw the remainder,
-which is below the rounding of these figures.
+At tt the analog supply draws 0.754 to 0.771 uW during conversion, the reference current included (conversion
+bench, CI). The bias current comes from the bias supply bench on the extracted bias loaded by the drawn DAC
+(``signoff sim signoff/offline/necia_offline.toml bias_supply --corner tt``), the mid-rail's from its level bench
+on the extracted divider (``signoff sim signoff/necia_midrail.toml midrail_level``), averaged with the stiff
+divider in for 7.5 of the 136 clocks of a trial, and the DAC's from its design currents. The comparator and its
+SR latch draw the remainder, which is below the rounding of these figures.
 
 .. list-table::
    :header-rows: 1
@@ -302,14 +305,83 @@ which is below the rounding of these figures.
      - 101
      - 0.12
    * - bias
-     - 240
-     - 0.29
-   * - DAC (its PMOS reference and the 20 nA source)
-     - 121
-     - 0.15
-   * - mid-rail divider
-     - 454
-     - 0.55
+     - 101
+     - 0.12
+   * - DAC (its PMOS reference of 40 nA and the 20 nA source)
+     - 60
+     - 0.07
+   * - mid-rail, always-on divider 342 nA, stiff divider 854 nA while the clamp is closed
+     - 370
+     - 0.44
+
+The always-on divider sets vmid's standing offset, so it cannot be weakened further without a buffer: a divider
+that holds vmid within 25 mV at 20 nA at ss_cold draws at least about 320 nA at tt.
+
+Modes
+-----
+
+A host runs NECIA in one of two ways with its pins alone. In continuous use ``sleep`` stays low and conversions
+follow each other every 952 clocks. The first conversion after reset or wake-up is a binary search, and every
+later one the predictive search. In single-shot use ``sleep`` is high between readings, and each reading is a
+wake-up followed by one conversion, which is always a binary search and starts from a full-scale residue in its
+first trials.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - continuous
+     - single shot
+   * - time from the release to ``valid``
+     - 952 clocks a conversion
+     - 1,114.2 us (1,114 clocks)
+   * - energy at tt
+     - 0.73 nJ a conversion
+     - 0.953 nJ a reading
+   * - maximum DNL, model, tt / ss_cold / ff_hot
+     - 0.132 / 0.129 / 0.176 LSB
+     - 0.131 / 0.191 / 0.133 LSB
+   * - maximum INL, model, tt / ss_cold / ff_hot
+     - 0.146 / 0.211 / 0.126 LSB
+     - 0.167 / 0.222 / 0.088 LSB
+
+The time and energy of a reading come from the conversion bench at tt and 0 nA in the CI run (``reading_time_us``,
+``reading_energy_nj``, extracted core, 0.934 to 0.959 nJ over the five test currents), from the release of ``rst_n``, which ends power-down through the same two flip-flops as
+the fall of ``sleep``, to the first ``valid``, with the reference current included. The wake count draws more
+than a conversion (1.36 uW at tt), since the stiff divider is in while the clamp is closed. The DNL and INL
+come from the model bench's ramps of about 16 conversions or readings a code in the CI run, each figure known to
+0.06 LSB, on blocks characterised from the extracted core, and the plots below from ``make model-records`` with 64
+a code at ss_cold (``doc/runs.rst``). The conversion energy is the conversion bench's power at tt and 0 nA over
+952 us.
+
+In single-shot use the average analog power is the energy of each reading plus the sleep current for the rest of
+the time. With the reading energy at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - readings a second
+     - with the sleep current of tt (1.32 nA at 1.2 V)
+     - with the sleep current of ff_hot (4.13 nA at 1.32 V)
+   * - 1
+     - 2.54 nW
+     - 6.39 nW
+   * - 10
+     - 11.1 nW
+     - 14.9 nW
+   * - 100
+     - 96.7 nW
+     - 100.1 nW
+
+Below about two readings a second with the sleep current of tt, and six with that of ff_hot, the sleep current takes more energy than the readings.
+
+.. figure:: images/transfer_single_shot.png
+
+   Transfer characteristic read with sleep between readings (model at ss_cold, ``make model-records``).
+
+.. figure:: images/linearity_single_shot.png
+
+   DNL and INL read with sleep between readings (model at ss_cold, ``make model-records``).
 
 Comparator noise
 ----------------
@@ -383,9 +455,8 @@ The plots are drawn by ``doc/plots/datasheet_plots.py`` from recorded runs (``ma
 Not run
 -------
 
-- The extracted core's layout is the three drawn cells alone. The bias, the divider and the top level are not
-  drawn, and their wiring is not extracted.
+- The top level that joins the five drawn cells is not drawn, and its wiring is not extracted.
 - The flow's own DRC and LVS of the logic were not run (the flow's ``make lvs`` fails as installed).
-- The decision after a full-scale residue (``make recovery``) stops in ngspice on the present circuits
-  (``doc/runs.rst``).
 - The hold matches the node within 5 % only at tt, because the sensor's 5 pF does not follow the MIM corner.
+- The whole CI took 82.8 minutes of wall time and 449 CPU-minutes on 8 cores, over its budget of 60 minutes and
+  200 CPU-minutes (``doc/cpu_time.rst``).

@@ -66,10 +66,11 @@ column names the test or run that covers the fix, or the part that is not built 
      - The model carries vmid as a node with the divider's Thevenin resistance, its decoupling, the dump
        current and the charge shared at the clamp, and the charge per DAC transition as q0 + C_sw (V_dump − V_node)
        for each edge, all characterised in the same run. Its DNL from a ramp of 16 conversions a code is
-       0.13 LSB at ss_cold (row ``dnl_stretch`` at every corner). ``benches/recovery.sp`` (``make recovery``,
-       outside CI) runs a trial with a net 20 nA followed by a trial at code 96 ± 0.1 LSB at ss_cold on the
-       transistors, and its results are in ``doc/runs.rst``. The switched drain itself is held by the rows of
-       ``signoff/necia_dac.toml`` (see P2).
+       0.13 LSB at ss_cold (row ``dnl_stretch`` at every corner). ``make second-trial`` (outside CI) converts
+       +10.1 nA at ss_cold, where trial 2 tests code 96 a third of an LSB below the input after the full-scale
+       residue of trial 1, and the conversion bench prints trial 2's residue and vmid at release
+       (``doc/runs.rst``, case G3). The switched drain itself is held by the rows of ``signoff/necia_dac.toml``
+       (see P2 and G2).
    * - R8
      - CI time was not counted.
      - medium
@@ -104,7 +105,8 @@ column names the test or run that covers the fix, or the part that is not built 
    * - F2
      - The locked test currents sit on code edges, so the code cannot show margin.
      - medium
-     - The conversion bench prints ``analog_error_lsb`` from the last trial's residue on the nominal 10.6 pF.
+     - The conversion bench prints ``analog_error_lsb`` from the last trial's residue on the node capacitance
+       characterised in the same run at its corner.
      - Known-answer tests in ``tests/measure/test_figures.tcl``, and the README's results table.
    * - F3
      - 12 of 200 offset samples stopped on a Newton limit cycle at a strobe fall.
@@ -173,3 +175,50 @@ column names the test or run that covers the fix, or the part that is not built 
      - low
      - None. No hold size does better than about ±5 %, and the effect is about 0.03 nA of kickback.
      - Row ``hold_ratio`` of ``signoff/necia_integrator.toml`` at tt, with the ratio printed at every corner.
+   * - G1
+     - The agreement row compares codes at test currents that sit on code edges, so it cannot see a model
+       error below about 1 LSB, while 0.04 LSB of analog error flips a code (ff_hot, 0 nA: 63 on the
+       transistors, 64 in the model).
+     - medium
+     - The model writes V_node − V_hold at every strobe and ends each record with the last one. The agreement
+       bench prints ``analog_diff_lsb``, the model's analog error less the transistors', each from its own last
+       trial's residue on the node capacitance characterised in the same run.
+     - Row ``agreement_analog`` (within ±0.25 LSB) at every corner: +0.030 LSB at tt, −0.129 at ss_cold and +0.090 at ff_hot in the CI run (extracted core).
+       ``tests/measure/test_model.tcl`` holds the model's analog error on ideal blocks and on a doubled node
+       capacitance with a comparator offset.
+   * - G2
+     - The DAC's block charge deck gave −0.19 fC per rise and fall at tt, while the model's characterisation
+       gave +0.007 fC, so the charge rows and three layout attempts chased a bench artefact.
+     - medium
+     - The block deck's ``dpm`` pulse began its fall 5 ns after the time its windows assumed, which put 5 ns of
+       sink current on every fall (``doc/notes/dac-charge-deck-fall-edge.md``). One deck,
+       ``benches/model/dac.sp``, with the dump on the drawn divider, ``dpm`` through the core's buffer and the
+       node at vmid ± 75 mV, now serves both the DAC's rows and the model. Narrower cascodes and drain bars kept
+       clear of the switched drains bring the switched drain under 1.3 fF.
+     - Rows ``charge_node_above``, ``charge_node_below`` and ``switched_drain`` of ``signoff/necia_dac.toml``
+       at every corner: −0.098 fC, +0.095 fC and 1.29 fF at tt, the largest of the three corners, on the extracted DAC (``doc/notes/dac-switched-drain-charge.md``).
+   * - G3
+     - vmid is still about 50 mV off at release after a full-scale residue, which moves trial 2's level by
+       about 0.13 LSB, and the single-shot mode, a binary search after every wake-up, was not characterised.
+     - medium
+     - The mid-rail switches a stiffer divider in while the clamp is closed (Thevenin 0.47 Mohm at ss_cold
+       against 0.88 Mohm as first drawn). The conversion bench prints trial 1's and trial 2's residues,
+       trial 2's error and vmid at release, and ``make second-trial`` takes the place of the recovery deck. The
+       model bench reads a ramp with sleep between readings.
+     - ``make second-trial`` at ss_cold, +10.1 nA: see the figures there (``doc/runs.rst``). Row ``dnl_single_shot``
+       (at most 0.5 LSB) at every corner: 0.131, 0.191 and 0.133 LSB at tt, ss_cold and ff_hot in the CI run.
+   * - M1
+     - A weak always-on divider carries the whole sensor current through the dump, so vmid would stand four
+       times further off than as first drawn and eat the node's excursion after a fall-back to binary search.
+     - medium
+     - The always-on divider's Thevenin resistance is 1.17 Mohm at ss_cold, set for 25 mV at 20 nA, and the
+       stiff divider carries the charge share and the wake-up.
+     - Row ``vmid_offset`` (within ±25 mV) from conversions at −19 and +19 nA at every corner, whose first
+       trials drive the node furthest: −22.3 and +20.6 mV at ss_cold, −17.1 and +15.4 mV at tt, −11.8 and +10.5 mV at ff_hot in the CI run (extracted core). Rows ``wakeup`` and ``offset``.
+   * - M4
+     - ``tests/check.tcl`` ran the configurations one after another, so the whole CI would take 45 to 50
+       minutes on 8 cores.
+     - medium
+     - The configurations run side by side after the tests, the whole circuit's on 6 cores and each drawn
+       cell's on one.
+     - ``doc/cpu_time.rst``: the clean CI run took 82.8 minutes of wall time and 449 CPU-minutes, so the budget of 60 minutes and 200 CPU-minutes is not met.

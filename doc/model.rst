@@ -19,16 +19,20 @@ with ``dpm`` high. The hold loses i_leak,hold, and vmid follows
 
     C_mid dV_mid/dt = (V_div − V_mid) / R_th + i_dump
 
-with the dump taking the half of the DAC that is not on the node. Each ``dpm`` edge adds
-q_0 + C_sw (V_mid − V_node) to the node, with q_0 and C_sw for the edge's own direction.
+with R_th the always-on divider's Thevenin resistance and the dump taking the half of the DAC that is not on the
+node. Each ``dpm`` edge adds q_0 + C_sw (V_mid − V_node) to the node, with q_0 and C_sw for the edge's own
+direction.
 
-When the clamp closes, node, hold and vmid share their charge at once. While it stays closed they move together
-on C_node + C_hold + C_mid toward the divider, carrying the sensor and DAC currents, and the node sits the static
-drop (i_in + i_dac) R_on above vmid. In power-down the divider is open, the DAC is off and vmid falls through the
-divider's lower half.
+When the clamp closes, node, hold and vmid share their charge at once. While it stays closed the stiff divider
+is switched in, and they move together on C_node + C_hold + C_mid toward the divider through R_th,clamp, the two
+dividers in parallel, carrying the sensor and DAC currents, and the node sits the static drop
+(i_in + i_dac) R_on above vmid. In power-down both dividers
+are open at the top, the DAC is off and vmid falls through the always-on divider's lower half, 2 R_th.
 
 The comparator reports ``comp`` high 4 ns after the strobe when V_node − V_hold exceeds V_os plus a Gaussian of
-the noise estimate's rms, drawn from a fixed seed (``+seed``, default 1).
+the noise estimate's rms, drawn from a fixed seed (``+seed``, default 1). Given ``+strobes=FILE``, the model
+writes V_node − V_hold at every strobe to that file, and each record ends with the last strobe's difference as
+``residue_v``, which the agreement bench reads as the transistor bench reads its last trial's residue.
 
 Parameters
 ----------
@@ -101,11 +105,16 @@ Benches
 ``tclsh benches/model.tcl model`` is the bench ``model`` of ``signoff/necia.toml``. It characterises the blocks,
 records 1,024 conversions of a 29.75 Hz sine at 18 nA (29 cycles), starting 32 conversions after the first
 ``valid`` and reading ``code`` 2 us after each conversion's ``valid`` time, whether or not ``valid`` came, and a
-ramp from −20.5 to +20.5 nA over 2,100 conversions. It prints ``sndr_db`` from the record's DFT, the number of
-conversions lost in the record, and ``dnl_lsb`` and ``inl_lsb`` from the code edges of the ramp, together with the
-main parameters. ``tclsh benches/model.tcl agreement`` converts −15, 0 and +15 nA on the transistors and in the
-model at the same corner and prints ``diff_lsb``, the largest code difference. ``make model-records`` runs longer
-records at every corner (``doc/runs.rst``).
+ramp from −20.5 to +20.5 nA over 2,100 conversions, about 16 a code. It prints ``sndr_db`` from the record's DFT,
+the number of conversions lost in the record, and ``dnl_lsb`` and ``inl_lsb`` from the code edges of the ramp
+with ``dnl_resolution_lsb``, one conversion against the mean count a code, together with the main parameters.
+The same ramp is then read as a host that sleeps between readings would read it. Each reading starts every
+1.5 ms with ``sleep`` falling, takes the first code after wake-up, which is a binary search after a full-scale
+first trial, and raises ``sleep`` again, and the bench prints ``dnl_single_shot_lsb``, ``inl_single_shot_lsb``
+and the readings lost. ``tclsh benches/model.tcl agreement`` converts −15, 0 and +15 nA on the transistors and
+in the model at the same corner. It prints ``diff_lsb``, the largest code difference, and ``analog_diff_lsb``,
+the model's analog error less the transistors', each from its own last trial's residue on the node capacitance
+characterised in the same run. ``make model-records`` runs longer records at every corner (``doc/runs.rst``).
 
 Limits of the model
 -------------------
