@@ -144,7 +144,7 @@ result.
 On release, power-down ends on the second rising edge of ``clk`` and ``iref_en`` rises with it. The clamp then
 stays closed for ``WAKE_CLOCKS`` (160) clocks, after which ``ready`` rises and the first trial starts. The first
 ``valid`` follows 953 clocks after ``ready``. The analog wake-up takes at most 58.8 us at the three corners (CI) and
-the crossings (``make crossings``, ``doc/runs.rst``), so the count covers it well beyond the 25 % required.
+61.6 us at ss 1.32 V 0 C (``make crossings``, ``doc/runs.rst``), so the count covers it by 160 %.
 
 Results
 -------
@@ -423,6 +423,9 @@ The plots are drawn by ``doc/plots/datasheet_plots.py`` from recorded runs (``ma
    * - ``images/linearity.png``
      - DNL and INL against code, from a ramp of 64 conversions a code
      - model, ss_cold, ``make model-records``
+   * - ``images/transfer_single_shot.png``, ``images/linearity_single_shot.png``
+     - the same, read with sleep between readings, 64 readings a code
+     - model, ss_cold, ``make model-records``
    * - ``images/spectrum.png``
      - spectrum of 1,024 conversions of a 29.75 Hz sine at 90 % of full scale
      - model, ss_cold, ``make model-records``
@@ -432,7 +435,8 @@ The plots are drawn by ``doc/plots/datasheet_plots.py`` from recorded runs (``ma
    * - ``images/wakeup.png``
      - vmid, node, hold and the bias current after power-down is released
      - extracted core, tt and ss_cold, ``make records``
-   * - ``images/necia_dac.png``, ``images/necia_integrator.png``, ``images/necia_comparator.png``
+   * - ``images/necia_bias.png``, ``images/necia_dac.png``, ``images/necia_integrator.png``,
+       ``images/necia_midrail.png``, ``images/necia_comparator.png``
      - the drawn cells
      - ``make snapshots``
 
@@ -446,9 +450,13 @@ The plots are drawn by ``doc/plots/datasheet_plots.py`` from recorded runs (``ma
 
 .. image:: images/wakeup.png
 
+.. image:: images/necia_bias.png
+
 .. image:: images/necia_dac.png
 
 .. image:: images/necia_integrator.png
+
+.. image:: images/necia_midrail.png
 
 .. image:: images/necia_comparator.png
 

@@ -2,14 +2,16 @@ Runs outside CI
 ===============
 
 These runs are make targets on ``signoff/offline/necia_offline.toml``, or on ``signoff/necia.toml`` at other
-inputs than its rows. Every figure below comes from transistors, with the DAC, the integrator and the comparator
-extracted from their layouts (capacitance only) and the bias and mid-rail divider as schematics, unless a line
-says otherwise. Failures are listed with the passes.
+inputs than its rows. Every figure below comes from transistors with all five analog blocks extracted from their
+layouts (capacitance only), unless a section says that it was run on the earlier circuits, with the DAC, the
+integrator and the comparator extracted, the 100 nA bias and the first mid-rail divider as schematics, and the DAC
+of five reference units. Failures are listed with the passes.
 
 DC inputs between the test currents
 -----------------------------------
 
-``make dc-inputs`` converts six inputs half an LSB inside codes at tt. Each reads the ideal code
+``make dc-inputs`` converts six inputs half an LSB inside codes at tt. It was last run on the earlier circuits
+and not again after the bias, the DAC references and the mid-rail changed. Each reads the ideal code
 floor(64 + iin / 0.3125 nA). The analog error comes from the last trial's residue, so it carries the generator's
 share of the gain (its 1 Gohm returned to vdda adds 0.72 % to the current entering ``iref`` at tt).
 
@@ -50,9 +52,10 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at the crossings that the specification's ranges allow:
 ss 1.32 V 0 C (``ss_cold_high``), ff 1.0 V 70 C (``ff_hot_low``), ss 1.0 V 0 C with bcs passives
-(``ss_cold_bcs``) and ff 1.32 V 70 C with wcs passives (``ff_hot_wcs``). No block stopped working or missed a
-row's limit there. The hold ratio misses the integrator's 5 % budget at every crossing, as it does at ss_cold and
-ff_hot, because the sensor's 5 pF does not follow the MIM corner.
+(``ss_cold_bcs``) and ff 1.32 V 70 C with wcs passives (``ff_hot_wcs``). It was run again with all five blocks
+extracted, the 40 nA bias, the DAC of two reference units and the mid-rail's two dividers. No block stopped
+working or missed a row's limit there. The hold ratio misses the integrator's 5 % budget at every crossing, as it
+does at ss_cold and ff_hot, because the sensor's 5 pF does not follow the MIM corner.
 
 .. list-table::
    :header-rows: 1
@@ -63,25 +66,45 @@ ff_hot, because the sensor's 5 pF does not follow the MIM corner.
      - ss_cold_bcs
      - ff_hot_wcs
    * - ``iref`` below vdda (V)
-     - 0.734
-     - 0.646
-     - 0.415
-     - 0.966
+     - 0.769
+     - 0.700
+     - 0.449
+     - 1.020
+   * - ``iref`` below vdda at 50 to 200 nA, bias ratio bench (V)
+     - 0.708 to 0.821
+     - 0.626 to 0.764
+     - 0.388 to 0.502
+     - 0.946 to 1.084
+   * - ibn, ibp against 0.4 I(iref) at 50 to 200 nA (%)
+     - −0.02 to +0.12
+     - −0.26 to +0.11
+     - −0.04 to −0.01
+     - −0.16 to +0.50
    * - DAC up, down against I(iref)/5 (%)
-     - −0.02, +0.05
-     - −0.26, −0.18
-     - −0.07, −0.10
-     - −0.06, +0.12
+     - −0.03, +0.15
+     - −0.34, −0.36
+     - −0.07, −0.04
+     - −0.23, −0.07
    * - DAC up against down (%)
-     - −0.07
-     - −0.08
-     - +0.03
-     - −0.18
+     - −0.19
+     - +0.02
+     - −0.03
+     - −0.16
    * - bias wake-up to 1 % (us)
-     - 29.6
-     - 28.1
-     - 29.6
-     - 28.1
+     - 32.1
+     - 26.0
+     - 32.3
+     - 25.8
+   * - vmid against vdda/2, clamp open (%)
+     - −0.05
+     - −0.07
+     - −0.13
+     - 0.00
+   * - vmid offset at +20 and −20 nA of dump current (mV)
+     - +22.6, −24.0
+     - +11.2, −12.6
+     - +12.7, −15.3
+     - +19.8, −19.8
    * - hold over node and sensor
      - 1.053
      - 0.954
@@ -98,10 +121,10 @@ ff_hot, because the sensor's 5 pF does not follow the MIM corner.
      - 30.8
      - 12.8
    * - wake-up, worst of −20, 0, +20 nA (us)
-     - 117.6
-     - 48.4
-     - 57.0
-     - 100.2
+     - 61.6
+     - 31.2
+     - 39.6
+     - 53.0
 
 The DAC sink falls most at ff 1.0 V 70 C with the node 0.26 V below vmid (0.36 % on the extracted DAC), so the
 conversions were run there and at ss 1.32 V 0 C. Every code is within the typical row's ±1 LSB.
