@@ -62,8 +62,9 @@ currents sit on code edges and the code alone cannot show the margin.
 The datasheet, `doc/datasheet.rst` (`make datasheet`), gives the pins, timing, power by block, margins, the
 continuous and single-shot modes and the comparator noise estimate beside these results. A single-shot reading,
 from wake-up to `valid`, takes 1,114 us and 0.95 nJ at tt. `WAKE_CLOCKS` is 160, which covers the slowest measured
-wake-up several times over. `signoff/pending` is empty. The clean CI run took 82.8 minutes of wall time and 449
-CPU-minutes on 8 cores, over the budget of 60 minutes and 200 CPU-minutes (`doc/cpu_time.rst`). `doc/runs.rst`
+wake-up several times over. The clean CI run took 82.8 minutes of wall time and 449 CPU-minutes on 8 cores, over the plan's
+60 minutes and 200 CPU-minutes, which `signoff/pending` lists as the project's own open item `ci_time`
+(`doc/cpu_time.rst`). `doc/runs.rst`
 records the runs kept out of CI (inputs between the test currents, the crossings, trial 2 after a full-scale
 residue), `doc/design_review.rst` the review's cases and the runs that cover them, and `doc/cpu_time.rst` the CPU
 time of the benches. The drawn cells and the datasheet's plots are in `doc/images/`.
