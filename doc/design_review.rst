@@ -205,7 +205,7 @@ column names the test or run that covers the fix, or the part that is not built 
        against 0.88 Mohm as first drawn). The conversion bench prints trial 1's and trial 2's residues,
        trial 2's error and vmid at release, and ``make second-trial`` takes the place of the recovery deck. The
        model bench reads a ramp with sleep between readings.
-     - ``make second-trial`` at ss_cold, +10.1 nA: see the figures there (``doc/runs.rst``). Row ``dnl_single_shot``
+     - ``make second-trial`` at ss_cold, +10.1 nA: vmid +27.0 mV at release (+34.9 mV with the first mid-rail) and trial 2's error −0.163 LSB, decided right (``doc/runs.rst``). Row ``dnl_single_shot``
        (at most 0.5 LSB) at every corner: 0.131, 0.191 and 0.133 LSB at tt, ss_cold and ff_hot in the CI run.
    * - M1
      - A weak always-on divider carries the whole sensor current through the dump, so vmid would stand four
