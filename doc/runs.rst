@@ -190,7 +190,8 @@ Records for the datasheet's plots
 0 nA, tt and ss_cold) and writes their waveforms into ``build/records``, each file headed by the run, the corner,
 the bench's figures and the cells simulated as schematics. The conversion deck is the conversion bench with more
 nodes saved, and it runs through ``benches/rerun.tcl`` in the same way. ``make plots`` draws ``conversion.png``
-and ``wakeup.png`` in ``doc/images`` from them. The CPU times below are ``/usr/bin/time`` on ``signoff sim``.
+and ``wakeup.png`` in ``doc/images`` from them. The pictures were drawn again from records of the five extracted
+blocks. The CPU times below are ``/usr/bin/time`` on ``signoff sim`` of the earlier circuits.
 
 .. list-table::
    :header-rows: 1

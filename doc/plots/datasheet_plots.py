@@ -17,7 +17,7 @@ width_px, height_px, dpi = 600, 400, 100
 codes = 128
 full_scale_amplitude = codes / 2
 lsb_na = 0.3125
-drawn_cells = ("necia_dac", "necia_integrator", "necia_comparator")
+drawn_cells = ("necia_bias", "necia_dac", "necia_integrator", "necia_midrail", "necia_comparator")
 
 plt.rcParams.update({
     "font.size": 8,
@@ -116,7 +116,7 @@ def transistor_source(*records):
         if any(cell in record.comment("schematic") for cell in drawn_cells):
             netlist = "schematic core"
         else:
-            netlist = "extracted core (DAC, integrator, comparator)"
+            netlist = "extracted core (bias, DAC, integrator, mid-rail, comparator)"
         if netlist not in netlists:
             netlists.append(netlist)
     corners = " and ".join(record.comment("corner") for record in records)
