@@ -52,51 +52,52 @@ and for the search's own SNDR.
      - ff_hot
    * - I_up, I_down (nA)
      - ``dac.sp``
-     - 20.123, 20.116
-     - 20.068, 20.061
-     - 20.181, 20.216
+     - 20.129, 20.130
+     - 20.076, 20.081
+     - 20.158, 20.189
    * - s_up, s_down (pA/V)
      - ``dac.sp``
-     - −6.6, 35.5
-     - −4.3, 20.9
-     - −6.5, 30.1
+     - −5.5, 35.0
+     - −3.2, 31.7
+     - −5.2, 19.4
    * - q_0 rise, fall (fC)
      - ``dac.sp``
-     - 0.605, −0.598
-     - 0.543, −0.602
-     - 0.710, −0.686
+     - 0.612, −0.615
+     - 0.537, −0.615
+     - 0.716, −0.716
    * - C_sw rise, fall (fF)
      - ``dac.sp``
-     - 1.587, 1.372
-     - 0.855, 0.267
-     - 1.491, 1.353
+     - 1.341, 1.224
+     - 0.799, 0.232
+     - 1.243, 1.175
    * - C_node, C_hold (pF)
      - ``node.sp``
-     - 10.081, 10.137
-     - 10.579, 11.132
-     - 9.583, 9.143
+     - 10.080, 10.137
+     - 10.578, 11.132
+     - 9.582, 9.143
    * - i_leak node, hold (pA)
      - ``node.sp``
-     - −1.42, −1.43
-     - −0.18, −0.20
-     - −12.48, −12.48
+     - −1.43, −1.43
+     - −0.20, −0.20
+     - −12.50, −12.51
    * - V_os (mV), R_on (kohm)
      - ``node.sp``
      - −0.108, 2.27
-     - +0.035, 4.71
-     - −0.192, 1.88
+     - +0.035, 4.73
+     - −0.193, 1.88
    * - noise (uV rms, estimate)
      - ``noise.sp``
      - 119
      - 103
      - 143
-   * - V_div (V), R_th (kohm), C_mid (pF)
+   * - V_div (V), R_th, R_th,clamp (kohm), C_mid (pF)
      - ``midrail.sp``
-     - 0.5983, 660, 10.05
-     - 0.4984, 878, 11.05
-     - 0.6580, 449, 9.05
+     - 0.5992, 877, 351, 10.20
+     - 0.4992, 1166, 467, 11.19
+     - 0.6594, 595, 239, 9.20
 
-The values above were printed by ``signoff sim`` of a command bench running ``characterise.tcl`` at each corner.
+The values above are the parameter files that the model bench wrote at each corner in the clean CI run, with all
+five blocks extracted.
 Negative leakage flows into the node or hold.
 
 Benches
