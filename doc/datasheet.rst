@@ -350,8 +350,7 @@ The time and energy of a reading come from the conversion bench at tt and 0 nA i
 the fall of ``sleep``, to the first ``valid``, with the reference current included. The wake count draws more
 than a conversion (1.36 uW at tt), since the stiff divider is in while the clamp is closed. The DNL and INL
 come from the model bench's ramps of about 16 conversions or readings a code in the CI run, each figure known to
-0.06 LSB, on blocks characterised from the extracted core, and the plots below from ``make model-records`` with 64
-a code at ss_cold (``doc/runs.rst``). The conversion energy is the conversion bench's power at tt and 0 nA over
+0.06 LSB, on blocks characterised from the extracted core. The conversion energy is the conversion bench's power at tt and 0 nA over
 952 us.
 
 In single-shot use the average analog power is the energy of each reading plus the sleep current for the rest of
@@ -375,13 +374,9 @@ the time. With the reading energy at tt:
 
 Below about two readings a second with the sleep current of tt, and six with that of ff_hot, the sleep current takes more energy than the readings.
 
-.. figure:: images/transfer_single_shot.png
-
-   Transfer characteristic read with sleep between readings (model at ss_cold, ``make model-records``).
-
-.. figure:: images/linearity_single_shot.png
-
-   DNL and INL read with sleep between readings (model at ss_cold, ``make model-records``).
+``make model-records`` also reads a ramp of 64 readings a code with sleep between readings and draws its transfer
+and linearity (``transfer_single_shot``, ``linearity_single_shot``). That longer run was not completed for the
+present circuits, so those pictures are not in ``doc/images`` yet.
 
 Comparator noise
 ----------------
@@ -419,16 +414,13 @@ The plots are drawn by ``doc/plots/datasheet_plots.py`` from recorded runs (``ma
      - source
    * - ``images/transfer.png``
      - code against input current on a slow ramp
-     - model, ss_cold, ``make model-records``
+     - model, ss_cold, ``make model-records`` on the earlier circuits
    * - ``images/linearity.png``
      - DNL and INL against code, from a ramp of 64 conversions a code
-     - model, ss_cold, ``make model-records``
-   * - ``images/transfer_single_shot.png``, ``images/linearity_single_shot.png``
-     - the same, read with sleep between readings, 64 readings a code
-     - model, ss_cold, ``make model-records``
+     - model, ss_cold, ``make model-records`` on the earlier circuits
    * - ``images/spectrum.png``
      - spectrum of 1,024 conversions of a 29.75 Hz sine at 90 % of full scale
-     - model, ss_cold, ``make model-records``
+     - model, ss_cold, ``make model-records`` on the earlier circuits
    * - ``images/conversion.png``
      - node, hold and vmid through one conversion at +15 nA
      - extracted core, tt, ``make records``

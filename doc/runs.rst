@@ -126,8 +126,9 @@ does at ss_cold and ff_hot, because the sensor's 5 pF does not follow the MIM co
      - 39.6
      - 53.0
 
-The DAC sink falls most at ff 1.0 V 70 C with the node 0.26 V below vmid (0.36 % on the extracted DAC), so the
-conversions were run there and at ss 1.32 V 0 C. Every code is within the typical row's ±1 LSB.
+The DAC sink falls most at ff 1.0 V 70 C with the node 0.26 V below vmid (0.35 % on the extracted DAC), so the
+conversions were run there and at ss 1.32 V 0 C, on the five extracted blocks. Every code is within the typical
+row's ±1 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +138,13 @@ conversions were run there and at ss 1.32 V 0 C. Every code is within the typica
      - 0 nA
      - +15 nA
    * - ff_hot_low
-     - 16 (analog +0.17 LSB)
-     - 63 (−0.00 LSB)
-     - 111 (−0.21 LSB)
+     - 16 (analog +0.22 LSB)
+     - 64 (−0.01 LSB)
+     - 111 (−0.20 LSB)
    * - ss_cold_high
-     - 16 (+0.42 LSB)
-     - 63 (−0.09 LSB)
-     - 111 (−0.44 LSB)
+     - 16 (+0.37 LSB)
+     - 64 (−0.03 LSB)
+     - 111 (−0.50 LSB)
 
 The sink's fall moves no code.
 
@@ -218,7 +219,10 @@ The whole target took 4.8 minutes of wall time, with at most 2 cores in use.
 Model records
 -------------
 
-``make model-records`` runs ``tclsh benches/model.tcl records`` at every corner through ``signoff sim`` of
+The figures below are from the earlier circuits. The target now also reads a ramp of 64 readings a code with sleep
+between readings, and its run on the present circuits, started after the clean CI run, had not finished when this
+was written, so it gave no figure. ``make model-records`` runs ``tclsh benches/model.tcl records`` at every corner
+through ``signoff sim`` of
 ``signoff/offline/necia_offline.toml``. Each run characterises the blocks from the extracted core at its own
 corner, then records 1,024 conversions of sines at 90 % of full scale (18 nA) at 3.08, 10.26 and 29.75 Hz, at
 29.75 Hz with 10 nA and 2 nA, and at 29.75 Hz on ideal blocks (``model/ideal_blocks.txt``), each starting 32
