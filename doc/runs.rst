@@ -220,8 +220,8 @@ Model records
 -------------
 
 The figures below are from the earlier circuits. The target now also reads a ramp of 64 readings a code with sleep
-between readings, and its run on the present circuits, started after the clean CI run, had not finished when this
-was written, so it gave no figure. ``make model-records`` runs ``tclsh benches/model.tcl records`` at every corner
+between readings, and its run on the present circuits stopped at the bench's limit of 40 minutes, now 90, and
+gave no figure. ``make model-records`` runs ``tclsh benches/model.tcl records`` at every corner
 through ``signoff sim`` of
 ``signoff/offline/necia_offline.toml``. Each run characterises the blocks from the extracted core at its own
 corner, then records 1,024 conversions of sines at 90 % of full scale (18 nA) at 3.08, 10.26 and 29.75 Hz, at
