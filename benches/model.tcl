@@ -146,8 +146,7 @@ proc model::model_conversion {program parameters current} {
 
 # the analog error of a code from its last trial's residue, as figures::conversion takes it
 proc model::analog_error {code residue capacitance current} {
-  set step [expr {$figures::lsb * $figures::window / $capacitance}]
-  return [expr {($code | 1) + $residue / $step - ($figures::midcode + $current / $figures::lsb)}]
+  return [expr {[figures::analog_code $code $residue $capacitance] - ($figures::midcode + $current / $figures::lsb)}]
 }
 
 proc model::agreement {} {

@@ -90,6 +90,14 @@ proc figures::parked {values supply where} {
   }
 }
 
+# the last trial tested the code with its lsb set, so its residue on the integrating
+# capacitance places the input against that trial's level, in lsb
+proc figures::analog_code {code residue capacitance} {
+  variable lsb
+  variable window
+  return [expr {($code | 1) + $residue / ($lsb * $window / $capacitance)}]
+}
+
 # code read from the output pins, which must sit near a rail
 proc figures::conversion {values} {
   variable lsb
@@ -128,7 +136,7 @@ proc figures::conversion {values} {
   if {abs($residue) > 0.25 * $step && ($residue > 0) != $kept} {
     error "conversion: residue [format %.2f [expr {1e3 * $residue}]] mV disagrees with the last decision"
   }
-  set analog [expr {($code | 1) + $residue / $step}]
+  set analog [expr {[analog_code $code $residue $capacitance]}]
 
   # the test currents sit on code edges, so the error is rounded clear of float residue
   return [dict create code $code \
